@@ -1,0 +1,152 @@
+==========================================================================
+Design review
+==========================================================================
+
+The plan of vinca-sigma was reviewed before design work by reviewers who
+had no part in it. They worked concrete cases through it and reported only
+faults they could show. A second review of the plan added cases C1 and C2.
+The table below gives each finding, its severity, the fix taken and the
+test or run that covers it. Where the covering part is not built yet, the
+finding names the part, and ``signoff/pending`` lists it.
+
+1 Findings
+==========================================================================
+
+The findings are listed in the order of the review, serious ones first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - A reset switch across Ci1 parks the PMOS gates at VCM, where the ota1
+       tail leaves saturation at ss_cold, and the loop starts starved
+       (128-code errors of -1.17 % and -1.56 % in a behavioural run).
+     - serious
+     - Both integrators reset differentially: RST shorts OUTP to OUTN and
+       both virtual grounds to each other and to VCMI. No switch is placed
+       across an integrating capacitor.
+     - ``startup`` bench prints ``ota1_input_cm_error_mv`` at the first p2
+       after RST_N rises, beside ``startup.cycles``; ``dc_error_mismatch``.
+   * - R2
+     - A Blackman-Harris window on 512 codes leaves no noise bin, and a
+       rectangular one leaks the integrator state step (52 dB for an ideal
+       loop with 0.3 mV offset).
+     - serious
+     - ``short_sndr_db`` removes the mean, applies a periodic Hann window,
+       takes the tone from bins 0 to 2 and noise from bins 3 and 4, and
+       raises an error when fewer than two noise bins remain or the tone
+       is not the largest band bin.
+     - ``tests/test_spectrum.py`` (known ratios, halved band, wrong bin,
+       garbled input); ``tests/test_loop.py::test_short_record_grid``
+       (0, 0.3 and 1 mV above 76 dB, first-order below 70 dB, misses
+       listed); ``function_tt``.
+   * - R3
+     - An open-loop agreement check adds up every gain difference over the
+       run, so a correct circuit reads 70 % to 82 % of the x1 peak.
+     - serious
+     - The agreement is taken one step at a time from the transistor x1,
+       with the measured reference.
+     - Not built: the model and the ``agreement`` bench
+       (``model_agreement``) are pending.
+   * - R4
+     - The CI budget counted one bench and not every whole-modulator run.
+     - serious
+     - Every whole-modulator run is counted, the cost per cycle is probed
+       on 20 cycles at ss_cold before bench lengths are frozen, and the
+       whole-modulator benches have explicit time limits.
+     - ``make probe``, recorded in the design notes, section 4.3 (a miss:
+       the 2 s budget is not met); the CPU time of each bench in the
+       README, from the CI run.
+   * - R5
+     - Comparator offsets of D/16 push x1 to 54.6 % and x2 to 55 %, while
+       the swing rows run without mismatch.
+     - serious
+     - ``make size`` holds both integrators within 40 % with every sign
+       pattern of four comparator offsets at 3 sigma, and the comparator
+       budget is sigma at most aD/32.
+     - ``tests/test_loop.py::test_sized_swings_hold_at_three_sigma_comparator_offsets``;
+       the ``comparator_offset`` row (C2). The model's printed peaks for
+       its mismatch samples are not built yet.
+   * - R6
+     - Held in p2, the virtual grounds and the CMFB control node have no
+       DC path, so the loop benches' operating point is arbitrary.
+     - serious
+     - The loop benches run the integrator clocked first, then hold those
+       nodes at the values read through bench-only 1 kH inductors, open
+       above 100 kHz. The plan's 1 Gohm let 35 pA of leakage move the
+       held nodes by tens of millivolts (design notes, section 3.3).
+     - ``loop1`` and ``loop2`` print ``tail_ua`` and ``out_cm`` beside
+       ``pm_deg``.
+   * - R7
+     - integrator2 had no split feedback port, so loop2 could only probe an
+       edited copy.
+     - serious
+     - integrator2 brings out OUTP/OUTN and FBP/FBN, joined in
+       ``modulator``.
+     - ``loop2`` instantiates the listed integrator2 cell, and the
+       whole-modulator decks include the same file.
+   * - R8
+     - The DC budget did not add up: the window residue alone reaches
+       0.6 % in an ideal loop.
+     - serious
+     - Offset and window residue are budgeted together, gain and
+       references take 0.2 %, and the bench reference impedance is 20 ohm.
+     - ``tests/test_loop.py::test_dc_window_budget`` (sweep of plus and
+       minus 3 mV); ``dc_error_mismatch``.
+   * - R9
+     - A bootstrapped gate reaches 2.22 V at ff_hot, over the kit's 1.6 V
+       across an uncascoded pull-down.
+     - minor
+     - The gate pull-down is cascoded by an NMOS with its gate on VDD, and
+       the charging PMOS n-well sits on the boosted node.
+     - ``boot`` bench at ff_hot, 0 dBFS, row ``boot_voltage``: 1.94 V,
+       missed and pending. The cascode holds drain to source, but the
+       pull-down's drain junction still sees the boosted gate.
+   * - R10
+     - With bcs capacitors the stretch noise line has no margin at ff_hot.
+     - minor
+     - ``make size`` applies the bcs factor and keeps 1 dB of margin on the
+       stretch row.
+     - ``make size``; ``sndr_stretch`` at ff_hot is pending with the model.
+   * - R11
+     - One DAC unit 10 % large hides behind the DWA (80 dB SNDR).
+     - minor
+     - The planted DAC fault draws one unit at twice its size, caught by
+       ``spec:sndr``.
+     - Not built: the fault waits for the model and is pending.
+   * - R12
+     - The settle bench's step was not the largest x1 change.
+     - minor
+     - ``make size`` reports the largest one-cycle x1 change (433 mV
+       differential), and the settle bench applies it in both polarities.
+     - ``settle`` at every corner, ss_hot the worst.
+   * - R13
+     - A 1 Mohm bias source takes 11 % to 13 % of IBIAS.
+     - minor
+     - The bench source is 10 Mohm with 1 pF, and the bias block's pin
+       voltage and the ota1 tail current are printed.
+     - ``settle`` prints ``ibias_pin_v`` and ``tail_ua``.
+   * - C1
+     - T is timed from p1, which is not a port. A host that captures T on
+       the wrong CLK edge has only the clock generator and comparator
+       delays as hold time.
+     - serious
+     - p1 is high while CLK is high, so T changes a few ns after the CLK
+       fall and the host captures T on the CLK rise. The benches read T
+       there.
+     - ``sine`` prints ``t_setup_ns`` and ``t_hold_ns`` of T against the
+       CLK rise, held by the project's rows ``t_setup`` and ``t_hold``.
+   * - C2
+     - No row holds the comparator offset, and a comparator at twice the
+       offset budget pushes x2 to 51 % while the nominal sine reads 29 %.
+     - serious
+     - A project row holds the measured offset sigma of a comparator, with
+       the adder in front, to aD/32, a taken at the same corner.
+     - ``comparator`` bench, row ``comparator_offset`` (samples). The
+       model's x2 peak with 3-sigma offsets waits for the model.
