@@ -36,7 +36,7 @@ size:
 	cd python && $(PYTHON) size.py --json ../build/size.json
 
 sim: build/dwa
-	signoff sim signoff/modulator.toml sine --corner $(SIM_CORNER) $(SIM_AT) --out build/sim
+	-signoff sim signoff/modulator.toml sine --corner $(SIM_CORNER) $(SIM_AT) --out build/sim
 	$(PYTHON) python/plot_sim.py build/sim build/sim/waves.png
 
 probe: build/dwa

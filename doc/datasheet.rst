@@ -158,9 +158,10 @@ NMOS cascodes are boosted by one transistor each.
 7 Results
 ==========================================================================
 
-The figures of the last sign-off run are in ``doc/results.rst``, made by
-``make datasheet``. The README lists the main ones with the run that made
-them. ``doc/spectrum.png`` (``make spectrum``) shows the output spectrum
-of a typical-corner sine run beside the behavioural loop, and
+``make datasheet`` writes the figures of a finished sign-off run to
+``doc/results.rst``; none is committed yet, since the first CI run had
+not finished when this was written. The README lists the figures that
+run had printed, naming it. ``doc/spectrum.png`` (``make spectrum``)
+shows the output spectrum of the typical-corner ``make sim`` run, and
 ``doc/waves.png`` (``make sim``) the clock phases, common modes,
 integrator outputs and codes of the same run.

@@ -170,7 +170,9 @@ small part driven by the CMFB.
 The cascoded gate pull-down of each bootstrap keeps its drain-source
 voltage within 1.6 V, but its drain junction to the grounded bulk sees the
 whole boosted gate: 1.94 V at ff_hot in the adder and 1.82 V in
-integrator1 (``boot`` bench). The kit limits drain-to-bulk to 1.6 V as
+integrator1 (``boot`` bench). With the 400 fF bootstrap capacitor of
+integrator1 the CI run reads
+2.09 V in integrator1 and 1.89 V in the adder. The kit limits drain-to-bulk to 1.6 V as
 well. The row ``boot_voltage`` stays pending. An isolated well for the
 pull-down or a smaller boost are the candidate fixes; neither is tried yet.
 
@@ -291,3 +293,21 @@ takes about 1500 time points a cycle, nine tenths of them within 20 ns of
 the two CLK edges, where the clock phases, the comparators, the bridges and
 the switch drivers all move. The budget is missed; the sine bench's time
 limit is raised to 240 minutes and CI takes longer than its aim.
+
+6 Integrator swing
+==========================================================================
+
+6.1 First integrator peak at the DAC edge
+--------------------------------------------------------------------------
+
+The sine run at tt (``make sim``, with a relative tolerance of 1e-4) read
+an x1 peak of 76.8 % of D against the 50 % of ``int1_swing``, while the
+integrator state at each CLK rise peaks at 28.4 % and x2 at 25.0 %. The
+peak, 0.46 V differential, comes 3 ns after the P2DAC rise and is gone
+within about 20 ns: the bottom plates of the four DAC units jump from the
+sampled input to the references in about 1 ns, and ota1, with its output
+loaded by integrator2 and the adder, cannot hold its virtual ground
+through that edge. No fix is tried yet. The candidates are a slower DAC
+gate edge (a weaker P2DAC driver, which must still settle within the
+330 ns of ``int1_settle``) and more output current in ota1. The row stays
+pending with that figure.

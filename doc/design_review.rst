@@ -105,7 +105,7 @@ The findings are listed in the order of the review, serious ones first.
      - minor
      - The gate pull-down is cascoded by an NMOS with its gate on VDD, and
        the charging PMOS n-well sits on the boosted node.
-     - ``boot`` bench at ff_hot, 0 dBFS, row ``boot_voltage``: 1.94 V,
+     - ``boot`` bench at ff_hot, 0 dBFS, row ``boot_voltage``: 2.09 V,
        missed and pending. The cascode holds drain to source, but the
        pull-down's drain junction still sees the boosted gate.
    * - R10

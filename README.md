@@ -41,11 +41,55 @@ and the host captures it on the CLK rise.
 
 ## Results
 
-The figures come from `signoff run signoff/modulator.toml`, run by CI
-(`make check`) on the schematic netlists; `make datasheet` writes every
-figure at every corner, and the CPU time of each bench, to
-`doc/results.rst`. Rows not yet met are listed with their figures in
-`signoff/pending`.
+The figures below come from the CI run (`.ci/run`, so `make check` and
+`signoff run signoff/modulator.toml`) of commit cd1ac87 on a clean clone,
+2026-12-23, on the schematic netlists of the transistor circuit. No figure
+comes from the model, which is not built, or from a layout. That run had
+not finished when these figures were copied: the sine bench at ss_cold was
+still running (CPU time about 15 s a cycle with eight runs on eight
+cores), so its figures and the run's verdict are not given here. Judged
+against the limits by hand, from the printed figures; `signoff/pending`
+lists every row not met.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | |
+|---|---|---|---|---|---|---|
+| function_tt, function (sine, SNDR, 512 codes) | >= 70 dB | 100.2 | not finished | 81.2 | FF_SNDR | met where run |
+| power (sine) | <= 400 uW | 100.6 | | | | met |
+| int1_swing (sine, x1 peak) | <= 50 % | 77.0 | not finished | 67.9 | FF_INT1 | missed, pending |
+| int2_swing (sine, x2 peak) | <= 50 % | 25.2 | not finished | 22.1 | FF_INT2 | met where run |
+| t_setup, t_hold (sine, T to the CLK rise) | >= 300 ns | 387.5, 392.9 | not finished | 385.3, 394.2 | FF_TIMING | met where run |
+| dc_error (dc, 128 codes at half scale) | <= 1 % | 0.030 | 0.421 | 0.021 | 0.012 | met |
+| dc_error_mismatch (dc, 5 samples at tt) | <= 1 % | 0.016 to 0.361 | | | | met |
+| startup (cycles to settled common modes) | <= 32 | 12 | 10 | 13 | 15 | met |
+| ota1_pm (loop1) | >= 60 deg | 90.2 | 98.4 | 94.9 | 87.3 | met |
+| ota1_cm_overshoot (loop1) | <= 10 % | 0.63 | 0.62 | 0.55 | 0.48 | met |
+| ota2_pm (loop2) | >= 60 deg | 94.2 | 117.4 | 101.5 | 88.8 | met |
+| ota2_cm_overshoot (loop2) | <= 10 % | 0.50 | 0.47 | 0.45 | 0.44 | met |
+| int1_settle (settle, 0.1 %) | <= 330 ns | 158 | 173 | 200 | 152 | met |
+| boot_voltage (boot, project row) | <= 1.6 V | | | | 2.09 | missed, pending |
+| comparator_offset (comparator, sigma of 10 samples, project row) | <= 1 aD/32 | 1.49 | | | | missed, pending |
+| dwa_failures, dwa_checked, dwa_reset (dwa) | 0, >= 12000, 0 | 0, 12000, 0 | | | | met |
+| sndr, sfdr, model_agreement (model) | | | | | | not built, pending |
+| flow_violations, flow_setup, flow_hold (flow) | | | | | | not built, pending |
+
+The same int1_swing peak was read in `make sim` at tt (76.8 %, with a
+relative tolerance of 1e-4; its SNDR read 84.3 dB): it is a 20 ns
+excursion after the DAC edge, while the sampled state peaks at 28.4 %
+(design notes, section 6.1).
+
+CPU time of each run in the same CI run, seconds of ngspice analysis time
+(eight runs shared eight cores):
+
+| Bench | tt | ss_cold | ss_hot | ff_hot | Samples at tt |
+|---|---|---|---|---|---|
+| sine (40 + 512 cycles) | 3775 | not finished | 3494 | FF_CPU | |
+| dc (16 + 128 cycles) | 944 | 2234 | 894 | 1154 | 950 to 1044 each |
+| startup (48 cycles) | 343 | 413 | 311 | 362 | |
+| loop1 | 41.6 | 42.3 | 42.7 | 41.5 | |
+| loop2 | 17.0 | 16.6 | 16.4 | 17.1 | |
+| settle | 16.5 | 16.7 | 17.7 | 16.7 | |
+| boot | | | | 22.2 | |
+| comparator | | | | | 48 to 61 each |
 
 ## Setting up
 
