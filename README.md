@@ -53,11 +53,11 @@ lists every row not met.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | |
 |---|---|---|---|---|---|---|
-| function_tt, function (sine, SNDR, 512 codes) | >= 70 dB | 100.2 | not finished | 81.2 | FF_SNDR | met where run |
+| function_tt, function (sine, SNDR, 512 codes) | >= 70 dB | 100.2 | not finished | 81.2 | 91.0 | met where run |
 | power (sine) | <= 400 uW | 100.6 | | | | met |
-| int1_swing (sine, x1 peak) | <= 50 % | 77.0 | not finished | 67.9 | FF_INT1 | missed, pending |
-| int2_swing (sine, x2 peak) | <= 50 % | 25.2 | not finished | 22.1 | FF_INT2 | met where run |
-| t_setup, t_hold (sine, T to the CLK rise) | >= 300 ns | 387.5, 392.9 | not finished | 385.3, 394.2 | FF_TIMING | met where run |
+| int1_swing (sine, x1 peak) | <= 50 % | 77.0 | not finished | 67.9 | 77.6 | missed, pending |
+| int2_swing (sine, x2 peak) | <= 50 % | 25.2 | not finished | 22.1 | 25.0 | met where run |
+| t_setup, t_hold (sine, T to the CLK rise) | >= 300 ns | 387.5, 392.9 | not finished | 385.3, 394.2 | 388.0, 392.7 | met where run |
 | dc_error (dc, 128 codes at half scale) | <= 1 % | 0.030 | 0.421 | 0.021 | 0.012 | met |
 | dc_error_mismatch (dc, 5 samples at tt) | <= 1 % | 0.016 to 0.361 | | | | met |
 | startup (cycles to settled common modes) | <= 32 | 12 | 10 | 13 | 15 | met |
@@ -82,7 +82,7 @@ CPU time of each run in the same CI run, seconds of ngspice analysis time
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | Samples at tt |
 |---|---|---|---|---|---|
-| sine (40 + 512 cycles) | 3775 | not finished | 3494 | FF_CPU | |
+| sine (40 + 512 cycles) | 3775 | not finished | 3494 | 4590 | |
 | dc (16 + 128 cycles) | 944 | 2234 | 894 | 1154 | 950 to 1044 each |
 | startup (48 cycles) | 343 | 413 | 311 | 362 | |
 | loop1 | 41.6 | 42.3 | 42.7 | 41.5 | |
