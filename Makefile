@@ -36,8 +36,9 @@ size:
 	cd python && $(PYTHON) size.py --json ../build/size.json
 
 sim: build/dwa
-	-signoff sim signoff/modulator.toml sine --corner $(SIM_CORNER) $(SIM_AT) --out build/sim
-	$(PYTHON) python/plot_sim.py build/sim build/sim/waves.png
+	@# a missed row still leaves waves to look at; the verdict is kept
+	signoff sim signoff/modulator.toml sine --corner $(SIM_CORNER) $(SIM_AT) --out build/sim; \
+	status=$$?; $(PYTHON) python/plot_sim.py build/sim build/sim/waves.png || exit 1; exit $$status
 
 probe: build/dwa
 	signoff sim signoff/modulator.toml probe --corner ss_cold --out build/probe
