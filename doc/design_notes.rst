@@ -169,12 +169,18 @@ small part driven by the CMFB.
 
 The cascoded gate pull-down of each bootstrap keeps its drain-source
 voltage within 1.6 V, but its drain junction to the grounded bulk sees the
-whole boosted gate: 1.94 V at ff_hot in the adder and 1.82 V in
-integrator1 (``boot`` bench). With the 400 fF bootstrap capacitor of
-integrator1 the CI run reads
-2.09 V in integrator1 and 1.89 V in the adder. The kit limits drain-to-bulk to 1.6 V as
-well. The row ``boot_voltage`` stays pending. An isolated well for the
-pull-down or a smaller boost are the candidate fixes; neither is tried yet.
+whole boosted gate. The ``boot`` bench at ff_hot in the CI run of commit
+cd1ac87 read 2.09 V in integrator1 (400 fF bootstrap capacitor) and
+1.89 V in the adder. The row ``boot_voltage`` counts that reverse-biased
+junction against the same 1.6 V as the oxide, which is stricter than the
+kit's documents. The SG13G2 Process Specification (sections 2.1 and 2.2)
+gives VGS at most 1.65 V at 125 C, BVDSS at least 2.0 V for NMOS and
+2.2 V for PMOS, and 12 V for the junction breakdown; the 1.6 V of the
+models' safe-operating-area flags is a blanket setting. An earlier
+version of this note called 1.6 V the kit's drain-to-bulk limit, which
+that document does not say. The row stays pending as it stands. Splitting
+it into an oxide and drain-source row and a junction row is the planned
+repair; it is not made yet.
 
 4 Whole-modulator simulation
 ==========================================================================
@@ -294,6 +300,13 @@ the two CLK edges, where the clock phases, the comparators, the bridges and
 the switch drivers all move. The budget is missed; the sine bench's time
 limit is raised to 240 minutes and CI takes longer than its aim.
 
+After the harness went back to the default tolerance, ``make probe`` on
+2026-12-23 read 179.8 s of analysis time for its 20 cycles, 8.99 s a
+cycle at ss_cold, with one other whole-modulator run on the machine. The
+working limit is 3.5 s a cycle and the aim 2 s. The miss stands in
+``signoff/pending`` as ``probe_cpu`` until the flash's conditioning and the
+time-step control are mended.
+
 6 Integrator swing
 ==========================================================================
 
@@ -304,10 +317,18 @@ The sine run at tt (``make sim``, with a relative tolerance of 1e-4) read
 an x1 peak of 76.8 % of D against the 50 % of ``int1_swing``, while the
 integrator state at each CLK rise peaks at 28.4 % and x2 at 25.0 %. The
 peak, 0.46 V differential, comes 3 ns after the P2DAC rise and is gone
-within about 20 ns: the bottom plates of the four DAC units jump from the
-sampled input to the references in about 1 ns, and ota1, with its output
-loaded by integrator2 and the adder, cannot hold its virtual ground
-through that edge. No fix is tried yet. The candidates are a slower DAC
-gate edge (a weaker P2DAC driver, which must still settle within the
-330 ns of ``int1_settle``) and more output current in ota1. The row stays
-pending with that figure.
+within about 20 ns, when the bottom plates of the four DAC units jump from
+the sampled input to the references in about 1 ns.
+
+An earlier version of this note put the cause in the load on ota1's
+output from integrator2 and the adder. The netlists show otherwise: the
+adder's x1 plates are switched to VCM during P2 and integrator2 samples
+x1 during P1, so in P2 x1 carries only its wire estimate and ota1's own
+output. The review of the first landing (finding R15 in
+``doc/design_review.rst``) traced the jump to the DAC edge itself. The
+edge couples through the units onto the virtual grounds, divided by the
+input pair's gate and parasitic capacitance, and reaches x1 whole because
+nothing loads x1 in P2, before ota1 slews it back. The candidate fixes
+are a load on x1 during P2, more ota1 current, or a DAC edge that ota1
+can follow within the 330 ns of ``int1_settle``. None is tried yet, and
+the row stays pending with its figure.

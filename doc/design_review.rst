@@ -150,3 +150,108 @@ The findings are listed in the order of the review, serious ones first.
        the adder in front, to aD/32, a taken at the same corner.
      - ``comparator`` bench, row ``comparator_offset`` (samples). The
        model's x2 peak with 3-sigma offsets waits for the model.
+
+2 Findings on the first landed circuit
+==========================================================================
+
+The first landed circuit was reviewed again by reading its netlists,
+benches, measurement code and documents, with short runs. Its findings are
+listed below. None of them is mended yet, so the last column names the
+test or run that is to cover each one; the rows they touch are in
+``signoff/pending`` where they miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R14
+     - A whole-modulator cycle costs 7.6 s of CPU at tt and 9.6 s at
+       ss_cold alone on a core, so CI takes 88 of its 120 minutes. The
+       flash is poorly conditioned at the comparator reset, which stops
+       looser tolerances with a singular matrix.
+     - serious
+     - Open. Condition the flash at the cause, then loosen the time-step
+       control with an accuracy run, and cut device evaluations.
+     - ``make probe`` at ss_cold (``probe_cpu`` in ``signoff/pending``);
+       the CPU table of a finished CI run in the README.
+   * - R15
+     - x1 jumps by about its own final step, the other way, at every DAC
+       edge, because nothing loads x1 in P2 (design notes, section 6.1).
+     - serious
+     - Open. A load on x1 in P2, more ota1 current or a slower DAC edge.
+     - ``sine`` at every corner, ``int1_swing`` (pending), with the sampled
+       state printed beside it.
+   * - R16
+     - The one-transistor cascode boosters saturate on large DAC edges, and
+       their own loops are not shown stable.
+     - serious
+     - Open. Boosters with margin and a project row for each booster loop's
+       stability at every corner.
+     - That row, not built yet.
+   * - R17
+     - The sine bench's 512-code SNDR has four degrees of freedom of noise
+       (4 dB spread on an ideal loop), so it is a function check.
+     - serious
+     - Open. Call it a short-record function figure, and take it with a
+       lower-variance estimator whose spread is measured in pytest.
+     - That pytest, not built yet.
+   * - R18
+     - pm_deg is taken modulo 360, settling is measured against the value
+       at the end of the window, and the dc, sine and startup scripts have
+       no known-answer tests.
+     - serious
+     - Open. Unwrapped phase failing outside 0 to 180 deg, settling against
+       a long-run final value, known-answer tests with factor-of-2 and sign
+       cases.
+     - pytest, not built yet.
+   * - R19
+     - Reset does not hold integrator1 at ss_cold: P2DAC still drives all
+       four units to -D during reset.
+     - serious
+     - Open. Hold P2DAC low in reset, or a balanced selection.
+     - ``startup`` printing x1 at the reset release, not built yet.
+   * - R20
+     - ``boot_voltage`` counts a reverse-biased junction against an oxide
+       limit (design notes, section 3.8).
+     - minor
+     - Open. An oxide and drain-source row at 1.6 V and a junction row at
+       half the breakdown of the SG13G2 Process Specification, sections
+       2.1 and 2.2.
+     - ``boot`` at ff_hot; ``boot_voltage`` is pending as it stands.
+   * - R21
+     - At the measured comparator offset, the worst 3-sigma pattern moves
+       x2 more than the plan allowed.
+     - minor
+     - Open. One structural attempt on the comparator, and ``make size``
+       rechecking x2 at the measured sigma.
+     - ``comparator_offset`` (pending); the model's x2 peak, not built.
+   * - R22
+     - The cascode bias line VBPC is shared and undecoupled, so ota1's DAC
+       kick reaches ota2.
+     - minor
+     - Open. Decouple at each OTA or give each its own branch.
+     - ``loop2`` and ``sine``.
+   * - R23
+     - The schematic has no MIM plate parasitics, which the kit leaves to
+       extraction.
+     - minor
+     - Open. Plate and wiring estimates from the process specification in
+       the wire loads of every block not yet drawn.
+     - ``settle`` and ``sine`` before and after.
+   * - R24
+     - The 30 pF of reference and supply decoupling is sized from a wrong
+       recharge time.
+     - minor
+     - Open. Size it from a droop budget at the end of P2.
+     - ``sine``.
+   * - R25
+     - ``.ci/run`` installs Python packages into the system interpreter,
+       which Debian's Python refuses.
+     - minor
+     - Open. A virtual environment made by ``.ci/run``.
+     - CI in a clean clone with an empty HOME.

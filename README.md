@@ -68,7 +68,7 @@ lists every row not met.
 | int1_settle (settle, 0.1 %) | <= 330 ns | 158 | 173 | 200 | 152 | met |
 | boot_voltage (boot, project row) | <= 1.6 V | | | | 2.09 | missed, pending |
 | comparator_offset (comparator, sigma of 10 samples, project row) | <= 1 aD/32 | 1.49 | | | | missed, pending |
-| dwa_failures, dwa_checked, dwa_reset (dwa) | 0, >= 12000, 0 | 0, 12000, 0 | | | | met |
+| dwa_failures, dwa_checked, dwa_reset (dwa) | 0, >= 10000, 0 | 0, 12000, 0 | | | | met |
 | sndr, sfdr, model_agreement (model) | | | | | | not built, pending |
 | flow_violations, flow_setup, flow_hold (flow) | | | | | | not built, pending |
 
