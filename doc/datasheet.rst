@@ -159,9 +159,9 @@ NMOS cascodes are boosted by one transistor each.
 ==========================================================================
 
 ``make datasheet`` writes the figures of a finished sign-off run to
-``doc/results.rst``; none is committed yet, since the first CI run had
-not finished when this was written. The README lists the figures that
-run had printed, naming it. ``doc/spectrum.png`` (``make spectrum``)
+``doc/results.rst``. The committed copy comes from the CI run of commit
+511186b on 2026-12-23, on the schematic netlists, and the README gives the
+same figures with the limits. ``doc/spectrum.png`` (``make spectrum``)
 shows the output spectrum of the typical-corner ``make sim`` run, and
 ``doc/waves.png`` (``make sim``) the clock phases, common modes,
 integrator outputs and codes of the same run.

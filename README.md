@@ -41,23 +41,23 @@ and the host captures it on the CLK rise.
 
 ## Results
 
-The figures below come from the CI run (`.ci/run`, so `make check` and
-`signoff run signoff/modulator.toml`) of commit cd1ac87 on a clean clone,
-2026-12-23, on the schematic netlists of the transistor circuit. No figure
-comes from the model, which is not built, or from a layout. That run had
-not finished when these figures were copied: the sine bench at ss_cold was
-still running (CPU time about 15 s a cycle with eight runs on eight
-cores), so its figures and the run's verdict are not given here. Judged
-against the limits by hand, from the printed figures; `signoff/pending`
-lists every row not met.
+The figures below come from one finished CI run (`.ci/run` on a clean
+clone of commit 511186b with an empty HOME, so `make check` and
+`signoff run signoff/modulator.toml`), on 2026-12-23. Every figure is from
+the schematic netlists of the transistor circuit; none comes from the
+model, which is not built, or from a layout. The run ended
+`SIGNOFF OPEN`: the spec check passed 17 of its 26 items, every failing
+item is listed in `signoff/pending`, and both planted faults were caught.
+`doc/results.rst` holds the same figures, written by `make datasheet` from
+that run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | |
 |---|---|---|---|---|---|---|
-| function_tt, function (sine, SNDR, 512 codes) | >= 70 dB | 100.2 | not finished | 81.2 | 91.0 | met where run |
+| function_tt, function (sine, short-record SNDR of 512 codes) | >= 70 dB | 100.2 | 83.1 | 81.2 | 91.0 | met |
 | power (sine) | <= 400 uW | 100.6 | | | | met |
-| int1_swing (sine, x1 peak) | <= 50 % | 77.0 | not finished | 67.9 | 77.6 | missed, pending |
-| int2_swing (sine, x2 peak) | <= 50 % | 25.2 | not finished | 22.1 | 25.0 | met where run |
-| t_setup, t_hold (sine, T to the CLK rise) | >= 300 ns | 387.5, 392.9 | not finished | 385.3, 394.2 | 388.0, 392.7 | met where run |
+| int1_swing (sine, x1 peak) | <= 50 % | 77.0 | 59.7 | 67.9 | 77.6 | missed, pending |
+| int2_swing (sine, x2 peak) | <= 50 % | 25.2 | 26.5 | 22.1 | 25.0 | met |
+| t_setup, t_hold (sine, T to the CLK rise, project rows) | >= 300 ns | 387.5, 392.9 | 386.2, 393.7 | 385.3, 394.2 | 388.0, 392.7 | met |
 | dc_error (dc, 128 codes at half scale) | <= 1 % | 0.030 | 0.421 | 0.021 | 0.012 | met |
 | dc_error_mismatch (dc, 5 samples at tt) | <= 1 % | 0.016 to 0.361 | | | | met |
 | startup (cycles to settled common modes) | <= 32 | 12 | 10 | 13 | 15 | met |
@@ -72,24 +72,35 @@ lists every row not met.
 | sndr, sfdr, model_agreement (model) | | | | | | not built, pending |
 | flow_violations, flow_setup, flow_hold (flow) | | | | | | not built, pending |
 
-The same int1_swing peak was read in `make sim` at tt (76.8 %, with a
-relative tolerance of 1e-4; its SNDR read 84.3 dB): it is a 20 ns
-excursion after the DAC edge, while the sampled state peaks at 28.4 %
-(design notes, section 6.1).
+The function figure has only two noise bins, so it checks that the loop
+converts and is not an SNDR. The 100.2 dB at tt is far above the long-record
+quantization limit (88.4 dB in the behavioural run of `make size`) and is taken as a high reading of that
+spread. The specification's SNDR rows are judged on the model.
 
-CPU time of each run in the same CI run, seconds of ngspice analysis time
-(eight runs shared eight cores):
+The same run noted that the operating points of the sine, dc, startup and
+comparator benches converged only through ngspice's transient fallback.
+`make sim CORNER=ss VDD=1.08 TEMP=-40` was run on the same commit beside
+it and gave the same ss_cold figures as the CI run (83.06 dB, x1 at
+59.7 %); it exits non-zero because `int1_swing` misses there, after
+writing its waveforms.
+
+CPU time of each ngspice run in the same CI run, in seconds as ngspice
+reports it, is listed below. Eight runs shared eight cores, with the
+`make sim` run above as a ninth. The whole CI run took 108 minutes of wall
+time and 9.4 CPU hours, against the 45 minutes aimed at; `make probe` read
+8.99 s a cycle at ss_cold against the 3.5 s working limit, and the miss is
+listed in `signoff/pending` as `probe_cpu`.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | Samples at tt |
 |---|---|---|---|---|---|
-| sine (40 + 512 cycles) | 3775 | not finished | 3494 | 4590 | |
-| dc (16 + 128 cycles) | 944 | 2234 | 894 | 1154 | 950 to 1044 each |
-| startup (48 cycles) | 343 | 413 | 311 | 362 | |
-| loop1 | 41.6 | 42.3 | 42.7 | 41.5 | |
-| loop2 | 17.0 | 16.6 | 16.4 | 17.1 | |
-| settle | 16.5 | 16.7 | 17.7 | 16.7 | |
-| boot | | | | 22.2 | |
-| comparator | | | | | 48 to 61 each |
+| sine (40 + 512 cycles) | 4704 | 6443 | 4413 | 5660 | |
+| dc (16 + 128 cycles) | 1361 | 2969 | 1297 | 1681 | 1163 to 1207 each |
+| startup (48 cycles) | 358 | 445 | 368 | 481 | |
+| loop1 | 52 | 55 | 50 | 50 | |
+| loop2 | 22 | 20 | 18 | 22 | |
+| settle | 21 | 23 | 28 | 25 | |
+| boot | | | | 29 | |
+| comparator | | | | | 51 to 78 each |
 
 ## Setting up
 
