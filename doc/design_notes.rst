@@ -169,8 +169,8 @@ small part driven by the CMFB.
 
 The cascoded gate pull-down of each bootstrap keeps its drain-source
 voltage within 1.6 V, but its drain junction to the grounded bulk sees the
-whole boosted gate. The ``boot`` bench at ff_hot in the CI run of commit
-cd1ac87 read 2.09 V in integrator1 (400 fF bootstrap capacitor) and
+whole boosted gate. The ``boot`` bench at ff_hot in the CI runs of commits
+cd1ac87 and 511186b read 2.09 V in integrator1 (400 fF bootstrap capacitor) and
 1.89 V in the adder. The row ``boot_voltage`` counts that reverse-biased
 junction against the same 1.6 V as the oxide, which is stricter than the
 kit's documents. The SG13G2 Process Specification (sections 2.1 and 2.2)
