@@ -73,9 +73,10 @@ that run.
 | flow_violations, flow_setup, flow_hold (flow) | | | | | | not built, pending |
 
 The function figure has only two noise bins, so it checks that the loop
-converts and is not an SNDR. The 100.2 dB at tt is far above the long-record
-quantization limit (88.4 dB in the behavioural run of `make size`) and is taken as a high reading of that
-spread. The specification's SNDR rows are judged on the model.
+converts and is not an SNDR. The 100.2 dB at tt is far above the
+long-record quantization limit (88.4 dB in the behavioural run of
+`make size`) and is taken as a high reading of that spread. The
+specification's SNDR rows are judged on the model.
 
 The same run noted that the operating points of the sine, dc, startup and
 comparator benches converged only through ngspice's transient fallback.
