@@ -11,6 +11,12 @@
 * KLU is 6 % faster here, and no deck that includes this file runs .noise.
 .option vntol=1e-5 klu
 
+* ngspice forces trtol to 1 in any deck with XSPICE devices, and only the
+* front-end variable xtrtol sets it again. Neither a looser trtol nor a
+* looser relative tolerance held through the runs of the design notes,
+* section 4.7: each stopped some runs at a clock edge. make accuracy
+* checks the setting here against a relative tolerance of 1e-4.
+
 .param tclk      = 781.25n
 .param clk_start = 100n
 .param fs        = {1 / tclk}

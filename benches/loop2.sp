@@ -4,51 +4,14 @@
 .include ../spice/bias.sp
 .include ../spice/integrator2.sp
 
-.param period = 781.25n
-.option method=gear reltol=1e-4 rshunt=1e12
+.param reset_cycles = 2
+.include block_harness.sp
 
-* ==========================================================================
-* Supplies and references
-* ==========================================================================
-Vsupply supply 0 {vdd}
-Rsupply supply vdd 1
-Vcm     vcm_s 0 0.6
-Rcm     vcm_s vcm 20
-Vcmi    vcmi_s 0 0.3
-Rcmi    vcmi_s vcmi 20
-
-* bias current into the pin
-Ibias   0 ibias 5u
-Rbias   ibias 0 10meg
-Cbias   ibias 0 1p
-
-* ==========================================================================
-* Clock phases, 50 ohm and 1 ns edges
-* ==========================================================================
-* Each cycle opens in P1. P1 falls at 390 ns, P2 is high from 398 ns to
-* 773 ns, P2D falls at 777 ns.
-Vp1     p1_s    0 pulse({vdd} 0 390n 1n 1n 389.25n {period})
-Vp1b    p1b_s   0 pulse(0 {vdd} 390n 1n 1n 389.25n {period})
-Vp1d    p1d_s   0 pulse({vdd} 0 393n 1n 1n 386.25n {period})
-Vp1db   p1db_s  0 pulse(0 {vdd} 393n 1n 1n 386.25n {period})
-Vp2     p2_s    0 pulse(0 {vdd} 397n 1n 1n 375n {period})
-Vp2b    p2b_s   0 pulse({vdd} 0 397n 1n 1n 375n {period})
+* delayed P2, falls at 777 ns
 Vp2d    p2d_s   0 pulse(0 {vdd} 397n 1n 1n 379n {period})
 Vp2db   p2db_s  0 pulse({vdd} 0 397n 1n 1n 379n {period})
-Rp1     p1_s    p1    50
-Rp1b    p1b_s   p1b   50
-Rp1d    p1d_s   p1d   50
-Rp1db   p1db_s  p1db  50
-Rp2     p2_s    p2    50
-Rp2b    p2b_s   p2b   50
 Rp2d    p2d_s   p2d   50
 Rp2db   p2db_s  p2db  50
-
-* reset for the first two cycles
-Vrst    rst_s  0 pulse({vdd} 0 {2*period-1n} 1n 1n 1 2)
-Vrstb   rstb_s 0 pulse(0 {vdd} {2*period-1n} 1n 1n 1 2)
-Rrst    rst_s  rst  50
-Rrstb   rstb_s rstb 50
 
 * ==========================================================================
 * Input: the first integrator output at zero, through its output resistance
@@ -180,16 +143,11 @@ alter @iproben[acphase] = 180
 ac dec 40 100k 1g
 let vsecond = (v(outp) - v(outn))/2
 let isecond = (i(vprobep) - i(vproben))/2
-let loop = -1/(1 - 1/(2*({$first}.ifirst*vsecond - {$first}.vfirst*isecond) + {$first}.vfirst + isecond))
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac ugf_hz when loop_db=0 fall=1
-meas ac phase_at_ugf find loop_deg when loop_db=0 fall=1
-let pm_deg = 180 + phase_at_ugf
-let pm_deg = pm_deg - 360*floor(pm_deg/360)
-let ugf_mhz = ugf_hz/1e6
-set pm_deg = "$&pm_deg"
-set ugf_mhz = "$&ugf_mhz"
+
+* both runs to loop_post.py, which forms the loop gain and its margin
+let vfirst = {$first}.vfirst
+let ifirst = {$first}.ifirst
+write loop_ac.raw vfirst ifirst vsecond isecond
 
 * common-mode step
 alter @iprobep[acmag] = 0
@@ -198,18 +156,8 @@ alter @icmp[pulse] = [ 0 0.3u 100n 1n 1n 10u 20u ]
 alter @icmn[pulse] = [ 0 0.3u 100n 1n 1n 10u 20u ]
 tran 0.5n 1.6u 0 0.5n
 let cm = (v(outp) + v(outn))/2
-let last = length(time) - 1
-meas tran cm_before find cm at=95n
-let cm_change = cm[last] - cm_before
-let excess = (cm - cm[last])*cm_change/abs(cm_change)*(time gt 100n)
-let excess = excess*(excess gt 0)
-let cm_overshoot_pct = abs(100*vecmax(excess)/cm_change)
-let cm_step_mv = 1e3*cm_change
+write loop_cm.raw cm
 
-echo "pm_deg = $pm_deg"
-echo "ugf_mhz = $ugf_mhz"
-echo "cm_overshoot_pct = $&cm_overshoot_pct"
-echo "cm_step_mv = $&cm_step_mv"
 echo "tail_ua = $tail_ua"
 echo "out_cm = $out_cm"
 echo "out_diff_mv = $out_diff_mv"

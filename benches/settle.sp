@@ -4,54 +4,13 @@
 .include ../spice/bias.sp
 .include ../spice/integrator1.sp
 
-.param period = 781.25n
-.param ustep  = 0.158
-.option method=gear reltol=1e-4 rshunt=1e12
+.param reset_cycles = 4
+.param ustep        = 0.158
+.include block_harness.sp
 
-* ==========================================================================
-* Supplies and references
-* ==========================================================================
-Vsupply supply 0 {vdd}
-Rsupply supply vdd 1
-Vrefp   refp_s 0 0.9
-Rrefp   refp_s vrefp 20
-Vrefn   refn_s 0 0.3
-Rrefn   refn_s vrefn 20
-Vcm     vcm_s 0 0.6
-Rcm     vcm_s vcm 20
-Vcmi    vcmi_s 0 0.3
-Rcmi    vcmi_s vcmi 20
-
-* bias current into the pin
-Ibias   0 ibias 5u
-Rbias   ibias 0 10meg
-Cbias   ibias 0 1p
-
-* ==========================================================================
-* Clock phases, 50 ohm and 1 ns edges
-* ==========================================================================
-* Each cycle opens in P1. P1 falls at 390 ns, P2 is high from 398 ns to
-* 773 ns, P2DAC rises at 407 ns.
-Vp1     p1_s    0 pulse({vdd} 0 390n 1n 1n 389.25n {period})
-Vp1b    p1b_s   0 pulse(0 {vdd} 390n 1n 1n 389.25n {period})
-Vp1d    p1d_s   0 pulse({vdd} 0 393n 1n 1n 386.25n {period})
-Vp1db   p1db_s  0 pulse(0 {vdd} 393n 1n 1n 386.25n {period})
-Vp2     p2_s    0 pulse(0 {vdd} 397n 1n 1n 375n {period})
-Vp2b    p2b_s   0 pulse({vdd} 0 397n 1n 1n 375n {period})
-Vp2dac  p2dac_s 0 pulse(0 {vdd} 407n 1n 1n 365n {period})
-Rp1     p1_s    p1    50
-Rp1b    p1b_s   p1b   50
-Rp1d    p1d_s   p1d   50
-Rp1db   p1db_s  p1db  50
-Rp2     p2_s    p2    50
-Rp2b    p2b_s   p2b   50
+* DAC phase, rises at 407 ns, held low in reset as the clock generator does
+Vp2dac  p2dac_s 0 pulse(0 {vdd} {reset_cycles*period + 407n} 1n 1n 365n {period})
 Rp2dac  p2dac_s p2dac 50
-
-* reset for the first four cycles while the CMFB settles
-Vrst    rst_s  0 pwl(0 {vdd} {4*period-1n} {vdd} {4*period} 0)
-Vrstb   rstb_s 0 pwl(0 0 {4*period-1n} 0 {4*period} {vdd})
-Rrst    rst_s  rst  50
-Rrstb   rstb_s rstb 50
 
 * ==========================================================================
 * Steps: x1 goes 0, +433 mV, 0, -433 mV, 0
@@ -95,37 +54,52 @@ Cloadn  loadn vcm 0.95p
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(ibias) @n.x1.xa.xmt.nsg13_lv_pmos[ids]
+* The extracted netlist renumbers its devices, so the tail current is
+* read by the ota1 bench on the schematic OTA.
+save v(outp) v(outn) v(u) v(sel_s) v(p2_s) v(ibias)
+
+* clocked run over the four steps
 tran 0.5n 6245n 0 0.5n
-
-let vd = v(outp) - v(outn)
-let band = 0
-let worst = 0
-let previous = vd[0]
-let c = 4
-* cycles 4 to 7 each integrate one step
-while c < 8
-  let tstart = c*781.25e-9 + 407.5e-9
-  let tend = c*781.25e-9 + 771e-9
-  meas tran before find vd at=$&tstart
-  meas tran final find vd at=$&tend
-  let step = abs(final - before)
-  let band = 1e-3*step
-  let outside = (abs(vd - final) gt band) * (time ge tstart) * (time le tend) * time
-  let last = vecmax(outside) - tstart
-  if last > worst
-    let worst = last
-  end
-  echo "step $&c = $&step V, settled after $&last s"
-  let c = c + 1
-end
-
-let settle_ns = worst*1e9
-let ibias_pin_v = v(ibias)[length(time)-1]
-let tail_ua = abs(@n.x1.xa.xmt.nsg13_lv_pmos[ids][length(time)-1])*1e6
-echo "settle_ns = $&settle_ns"
+write settle.raw v(outp) v(outn)
+let last = length(time) - 1
+let ibias_pin_v = v(ibias)[last]
 echo "ibias_pin_v = $&ibias_pin_v"
-echo "tail_ua = $&tail_ua"
+
+* A stop set after a run lies in the past for ngspice, which warns, so
+* the held runs start from a reset circuit.
+reset
+
+* Each step again, with its P2 held for 2.5 us from 760 ns into the cycle
+* so that x1 reaches its final value. Input and selection are frozen
+* where they are, so the held cycle takes no other charge.
+foreach c 4 5 6 7
+  let thold = $c*781.25e-9 + 760e-9
+  let tend = thold + 2.5e-6
+  stop when time > $&thold
+  tran 0.5n $&tend 0 0.5n
+  let last = length(time) - 1
+  let value = v(u)[last]
+  set hold_u = "$&value"
+  let value = v(sel_s)[last]
+  set hold_sel = "$&value"
+  let value = v(p2_s)[last]
+  set vddv = "$&value"
+  alter @vp1[pulse]    = [ 0 0 0 1n 1n 1u 2u ]
+  alter @vp1b[pulse]   = [ $vddv $vddv 0 1n 1n 1u 2u ]
+  alter @vp1d[pulse]   = [ 0 0 0 1n 1n 1u 2u ]
+  alter @vp1db[pulse]  = [ $vddv $vddv 0 1n 1n 1u 2u ]
+  alter @vp2[pulse]    = [ $vddv $vddv 0 1n 1n 1u 2u ]
+  alter @vp2b[pulse]   = [ 0 0 0 1n 1n 1u 2u ]
+  alter @vp2dac[pulse] = [ $vddv $vddv 0 1n 1n 1u 2u ]
+  alter @vin[pwl]      = [ 0 $hold_u 1 $hold_u ]
+  alter @vsel[pwl]     = [ 0 $hold_sel 1 $hold_sel ]
+
+  * the stop stays armed and would end the resumed run at once
+  delete all
+  resume
+  write settle_held{$c}.raw v(outp) v(outn)
+  reset
+end
 rusage time
 .endc
 

@@ -109,8 +109,10 @@ diode. The pin diode is now stacked and the copy cascoded, which gives
 
 The plain folded cascode gave 55 dB to 58 dB against the 60 dB budget: the
 NMOS devices reach a gm/gds of only 25 to 35 even at L = 2 um to 4 um. Each
-NMOS cascode is now driven by a one-transistor booster, which gives 67 dB to
-78 dB (66.6 dB at ff_hot, where the sinks enter triode).
+NMOS cascode is now driven by a one-transistor booster. The ``ota1`` bench
+(open loop, held in p2, with x1's p2 load) reads 75.9, 73.1, 71.9 and
+71.3 dB at tt, ss_cold, ss_hot and ff_hot, with a unity-gain frequency of
+13 MHz to 18 MHz.
 
 3.3 Loop benches without an operating point
 --------------------------------------------------------------------------
@@ -155,14 +157,15 @@ the first cycle after reset starts at the right operating point.
 3.7 1/f noise of ota1
 --------------------------------------------------------------------------
 
-The input-referred noise at 1 kHz is 121 nV/sqrt(Hz) differential at tt,
-about 8.6 uV rms from 60 Hz to 10 kHz, against the 7 uV budget. It was
-148 nV/sqrt(Hz) before the input pair grew to 192 um^2 each and the top
-sources to L = 4 um. The input pair and the folding sinks now contribute
-about equally. This is an estimate from ``.noise`` in a private run, not a
-row; it enters the SNDR rows through the model, which is not built yet.
-The likely fix is to split each sink into a long fixed part on VBN and a
-small part driven by the CMFB.
+The ``ota1`` bench takes the input-referred noise from ``.noise`` (an
+estimate, since the devices are silent in transient). At twice the first
+cut's currents it reads 112 nV/sqrt(Hz) differential at 1 kHz at tt, and
+8.2 uV rms from 60 Hz to 10 kHz, against the 7 uV budget (7.4 uV at
+ss_cold, 9.3 uV at ss_hot, 9.0 uV at ff_hot). The budget is missed. The
+input pair (192 um^2 each) and the folding sinks contribute about equally.
+No row holds this figure; it enters the SNDR rows through the model, which
+is not built yet. The likely fix is to split each sink into a long fixed
+part on VBN and a small part driven by the CMFB.
 
 3.8 Bootstrap device voltages
 --------------------------------------------------------------------------
@@ -178,9 +181,46 @@ gives VGS at most 1.65 V at 125 C, BVDSS at least 2.0 V for NMOS and
 2.2 V for PMOS, and 12 V for the junction breakdown; the 1.6 V of the
 models' safe-operating-area flags is a blanket setting. An earlier
 version of this note called 1.6 V the kit's drain-to-bulk limit, which
-that document does not say. The row stays pending as it stands. Splitting
-it into an oxide and drain-source row and a junction row is the planned
-repair; it is not made yet.
+that document does not say. The row is now split into an oxide and
+drain-source row and a junction row (section 8.4), and both are met.
+
+3.9 Cascode booster loops
+--------------------------------------------------------------------------
+
+Each NMOS cascode of both OTAs is driven by a one-transistor booster, and
+nothing showed that those local loops are stable (design review, finding
+R16). The ``booster`` bench opens each loop with a Tian probe between the
+booster output and the cascode gate, on one half of each OTA at its
+integrating-phase operating point. The halves are subcircuits of the
+integrator files with the two nodes as separate ports, joined by the OTA.
+The first run at tt read 49.4 degrees for ota1 and 38.1 degrees for ota2,
+at unity-gain frequencies of 212 MHz and 272 MHz, above the pole of the
+fold node with its large input and sink devices. A 100 fF MIM capacitor
+on each booster output brings the crossing to 39 MHz to 60 MHz for ota1
+and 23 MHz to 35 MHz for ota2, above the 6 MHz to 9 MHz of the main
+loops, and the margins to 85 to 89 degrees at every corner. The rows
+``ota1_booster_pm`` and ``ota2_booster_pm`` hold them to 60 degrees.
+
+The fold node sat at 0.148 V at ff_hot, where the sinks reach triode. The
+boosters are now half as wide (4u/1u in ota1, 2u/1u in ota2), which
+raises their gate-source voltage and puts the fold node at 0.18 V to
+0.34 V over the corners (0.26 V at tt). During the slewing at a large DAC
+step the booster of the side whose sink takes the whole pair current still
+falls to the ground rail, since that cascode must carry no current; it
+recovers within the settling that ``int1_settle`` holds.
+
+3.10 Shared bias lines
+--------------------------------------------------------------------------
+
+VBPC and VBP come from one bias cell for both OTAs. With 10 fF on the
+line, VBPC swung from 0.505 V to 0.629 V at tt on ota1's DAC kicks, which
+reached ota2's cascodes (design review, finding R22). Each OTA now
+decouples VBP and VBPC to VDD and VBN to ground at its own cell, 1 pF each
+in integrator1 and 0.5 pF in integrator2, and the kick itself is smaller
+(section 6.1). A 20-cycle whole-modulator run at tt saw VBPC move by about
+5 mV.
+
+==========================================================================
 
 4 Whole-modulator simulation
 ==========================================================================
@@ -252,6 +292,247 @@ rise happened to come 2 ns before T moved. LATCH now takes a third
 inversion, so the comparators decide once P1 has fallen, and T holds from
 a few nanoseconds after the CLK fall to the next one.
 
+4.3 CPU time a cycle over the 2 s budget
+--------------------------------------------------------------------------
+
+``make probe`` (20 cycles at ss_cold) read 27.5 s of analysis time a
+cycle with a relative tolerance of 1e-4. The 40-cycle runs of section 4.1,
+item 7, at the default tolerance read 8.5 s a cycle at ss_cold, 6.5 s at
+ss_hot and 8.6 s at ff_hot, against the 2 s budget. The whole modulator
+takes about 1500 time points a cycle, nine tenths of them within 20 ns of
+the two CLK edges, where the clock phases, the comparators, the bridges and
+the switch drivers all move. The budget is missed; the sine bench's time
+limit is raised to 240 minutes and CI takes longer than its aim.
+
+After the harness went back to the default tolerance, ``make probe`` on
+2026-12-23 read 179.8 s of analysis time for its 20 cycles, 8.99 s a
+cycle at ss_cold, with one other whole-modulator run on the machine. The
+working limit is 3.5 s a cycle and the aim 2 s. The miss stands in
+``signoff/pending`` as ``probe_cpu`` until the flash's conditioning and the
+time-step control are mended.
+
+4.4 Flash conditioning at the comparator reset
+--------------------------------------------------------------------------
+
+With looser time-step control the whole-modulator runs stopped with
+'timestep too small' 7 to 9 ns after a CLK rise, and the operating point
+at ss_cold failed gmin stepping with a singular matrix at an inner node of
+the ladder (design review, finding R14). The stop was reproduced on the
+20-cycle probe at ss_cold with ``option reltol=3e-3``: it came 8.45 ns
+after the first CLK rise, 6 s into the run. During the failing step every
+end-segment rppd reported 'V(i1,c) voltage is greater than specified by
+vmax'. The kit leaves vmax of r3_cmc at 9.9e9 V, so the warning only says
+that a Newton iterate had run away through the ladder. ngspice names no
+node ('cause unrecorded'), and its last step of 6.25e-21 s is one eighth
+of the minimum step, so Newton failed even where every capacitor pins its
+node. Each attempt below is a probe at ss_cold that saved every node.
+
+1. The end segments of the ladder, 13 rppd units in series each, left 24
+   inner nodes that carry only the resistor model's own capacitance. Each
+   end segment is now one rppd of 207.35 um, which holds 13.00 units
+   within 0.05 % at tt, ss_cold and ff_hot. The singular matrix at the
+   ladder left the operating point, and the stop moved from the first CLK
+   rise to the third. With ideal resistors in the ladder, a diagnostic run
+   only, the probe passed all 20 cycles.
+2. Each comparator had its own clock buffers (LATCH to latchb, clock, the
+   starved settle node and release), with 1 fF on latchb and none on the
+   starved node. One set of buffers in the flash, four times as wide, now
+   drives all four comparators, and the probe passed all 20 cycles at a
+   relative tolerance of 3e-3. A diagnostic copy with 2 fF to 5 fF more
+   on the comparator nodes that float during reset (tails, tail2, set,
+   reset, the output stack nodes) passed as well.
+3. The comparator bench started with P1 and P2 both low, so the adder
+   plates and the summing nodes were held by gmin alone in its operating
+   point. At ss_cold with three mismatch samples two of three operating
+   points failed, with the ladder's vmax warning (one of three before
+   item 1). The bench now starts in P2 with the plates reset, and all
+   three samples ran.
+4. Later stops, on the leaner clock generator of section 4.5 and the
+   redesigned integrator1, came 11 to 37 ns after a CLK rise, each while
+   a slow edge of the clock generator crossed a gate threshold: p2wait,
+   kicked 0.15 V above VDD by the Miller charge of its long-channel stage,
+   at the NOR (first landing), and p1s or p1wait, kicked 0.3 V to 0.4 V
+   below ground, at the P1D rise. Section 4.1, item 3, found the same. A
+   minimum inverter after each P1D and P2D delay stage, and in a further
+   copy two tapered stages after every slow stage, left the stops in
+   place.
+5. Diagnostic runs only, each at relative tolerances of 3e-3 and 5e-3
+   and with trtol 4. With the clock generator replaced by ideal phases in
+   its own timing, the probe passed all 20 cycles every time, at 2.6 s to
+   2.9 s a cycle. With the real NOR latch, P1, P2, LATCH and reset
+   drivers, and only P1D, P2D, P2DAC and the two wait signals ideal, it
+   passed every time as well, at 3.0 s to 3.7 s a cycle, with the same
+   codes and x1 within 0.2 mV of the committed netlist at the default
+   tolerance over the first 18 cycles. With the supply pin of the harness
+   at 1 mohm in place of 1 ohm the committed netlist passed the same three
+   settings. With the clock generator alone on an ideal supply it still
+   stopped, in cycle 11.
+
+The flash no longer shows in the stops. The whole modulator still stops
+at looser tolerances, at the slow long-channel delay stages of the clock
+generator, and that cause is not mended: a clock generator whose delays
+come without a slow edge into a gate is the next attempt. The whole-modulator operating point still needs
+ngspice's transient operating point at ss_cold: the supply starts at 0 V,
+where every switch is off and most nodes float.
+
+4.5 Fewer device evaluations a cycle
+--------------------------------------------------------------------------
+
+The four comparators share one set of nine buffer devices in the flash in
+place of 36 (141 PSP devices in the flash in place of 168), the ladder has
+5 rppd in place of 29, and the clock generator has 58 PSP devices in place
+of 84:
+
+- P1D and P2D come from one slow stage and a minimum inverter in place of
+  two slow stages and an inverter.
+- p1wait and p2wait are one slow stage from P1DB and P2DB.
+- P2DAC is a three-input NAND of p2set, p2wait and RSTB, and rises with
+  p2wait in place of six slow stages after P2 (section 4.6).
+- LATCH is one inverter from P1, and RST and RSTB one inverter each.
+
+The whole modulator now has 403 PSP devices, with integrator1 at 108. The
+clockgen bench reads:
+
+====================  ======  ========  =======  =======  ==========
+Figure (ns)           tt      ss_cold   ss_hot   ff_hot   required
+====================  ======  ========  =======  =======  ==========
+non-overlap           6.15    6.86      9.31     5.82     at least 5
+p1d after p1          4.79    5.20      7.10     4.70     at least 3
+p2d after p2          3.73    3.98      5.51     3.67     at least 3
+p2dac after p1 fall   21.8    24.8      32.0     20.0     at least 15
+latch after p1 fall   0.37    0.57                0.26
+====================  ======  ========  =======  =======  ==========
+
+The first landing read 7.15, 3.51, 3.31 and 19.6 ns at tt, and 29.2 ns for
+P2DAC at ss_hot. The first integrator keeps at least 358.6 ns to settle,
+against the 355 ns of the plan. P2 now rises 1.9 ns after P1D falls at
+ff_hot (3.8 ns before). At ff_cold, outside the four corners, the
+non-overlap reads 3.96 ns and p2d 2.43 ns (4.81 ns and 2.23 ns on the first
+landing). The bench now reads P2DAC's edges after the reset release and
+LATCH's width from its next fall.
+
+The comparator bench reads the same offset at tt and ff_hot as before
+(1.30 mV, 1.28 mV without mismatch) and 2.79 mV at ss_cold in place of
+2.36 mV, where the flip comes one ramp step (0.43 mV) later. The
+``comparator_offset`` row reads 1.29 aD/32 at tt over 10 samples, against
+1.49 before.
+
+4.6 Reset charge from the DAC at ss_cold
+--------------------------------------------------------------------------
+
+During reset the DWA holds SEL at 0000, and each P2DAC drove all four DAC
+units to -D against the reset switches; x1 read -32, +29 and +45 mV at
+the ends of the reset cycles at ss_cold (design review, finding R19).
+P2DAC is now held low while RST is high (at most 0.29 mV during reset in
+the clockgen bench at every corner). The startup bench prints x1 at the
+CLK rise that releases reset as ``x1_release_mv``: 0 at tt, 0.0073 mV
+at ss_cold, -0.0003 mV at ss_hot and 0.0001 mV at ff_hot, with ``cycles``
+at 13, 9, 13 and 14. The same runs print an ota1 input common-mode error
+in the first p2 after reset of 42, 7.8, 46 and 113 mV; no row holds it,
+and no figure of the first landing stands beside it.
+
+4.7 Time-step control of the harness
+--------------------------------------------------------------------------
+
+Each setting was tried on the 20-cycle probe at ss_cold, on the netlists
+of the time: A, the first landing; B, A with the single-rppd end segments;
+C, B with the shared comparator buffers; D, C with the leaner clock
+generator; E, D with the wire loads of the taps; F, E with the redesigned
+integrator1 and its decoupling; G, as committed. The CPU time is the
+analysis time a cycle, with three to eight other runs on the eight cores,
+so it compares only roughly from row to row.
+
+=======================================  ===============================  =========
+Netlist and setting                      Result                           s a cycle
+=======================================  ===============================  =========
+A, reltol 3e-3                           stop 8.45 ns after CLK rise 0
+A, xtrtol 2                              20 cycles                        7.98
+B, reltol 3e-3                           stop 8.4 ns after CLK rise 3
+B, reltol 3e-3, abstol 1e-10             20 cycles                        5.94
+B, reltol 2e-3, abstol 1e-10, xtrtol 2   stop 8.4 ns after CLK rise 5
+C, reltol 3e-3                           20 cycles                        5.58
+D, reltol 3e-3                           20 cycles                        4.80
+D, reltol 3e-3, xtrtol 3                 stop at 4.4 ns, supply ramp
+D, reltol 3e-3, xtrtol 2                 stop 18 ns after CLK rise 4
+D, reltol 5e-3                           stop 18 ns after CLK rise 12
+E, reltol 3e-3, abstol 1e-10             stop 18 ns after CLK rise 9
+E, reltol 3e-3, 10 ns step cap           stop 18 ns after CLK rise 10
+E, reltol 2e-3, abstol 1e-10             20 cycles                        5.60
+E, reltol 2.5e-3, abstol 1e-10           stop 18 ns after CLK rise 14
+F, default                               20 cycles                        6.70
+F, reltol 2e-3, abstol 1e-10             stop 16 ns after CLK rise 8
+G, default                               20 cycles                        6.99
+G, reltol 1.5e-3, abstol 1e-10           20 cycles                        6.05
+G, reltol 2e-3, abstol 1e-10             stop 21 ns after CLK rise 19
+G, reltol 3e-3                           stop 22 ns after CLK rise 6
+G, xtrtol 2                              stop 22 ns after CLK rise 18
+G, xtrtol 4                              20 cycles                        5.10
+G, xtrtol 7                              stop 19 ns after CLK rise 2
+=======================================  ===============================  =========
+
+With xtrtol 4 in the harness, ``make probe`` read 5.44 s a cycle, but the
+startup bench at ss_cold stopped 21 ns after the CLK rise of cycle 12. No
+looser setting held through every run, and each stop costs a whole run in
+CI, so the harness keeps the default tolerances. ``make accuracy`` runs
+``benches/accuracy.sp`` (the reset and 40 cycles of the sine stimulus) at
+tt and ss_cold with the harness's setting and again at a relative
+tolerance of 1e-4 with trtol at 1, and compares the level and the
+differential x1 at each CLK rise. For the default it read:
+
+=======  ===============  =============  =========  =================
+Corner   Codes differing  Worst x1 (mV)  s a cycle  s a cycle at 1e-4
+=======  ===============  =============  =========  =================
+tt       0                0.037          7.27       13.9
+ss_cold  0                0.016          6.80       12.7
+=======  ===============  =============  =========  =================
+
+The x1 error is far inside the 1 mV allowed, so accuracy does not limit a
+looser setting. The stops do.
+
+4.8 CPU time a cycle after the changes
+--------------------------------------------------------------------------
+
+``make probe`` (20 cycles at ss_cold) read 9.21 s a cycle on the first
+landing and 6.39 s a cycle as committed, with a load of about three other
+runs, against the working limit of 3.5 s and the aim of 2 s. The limit is
+still missed. Probes of the same kind, at the default tolerance, read:
+
+================================================  =========
+Netlist                                           s a cycle
+================================================  =========
+A, the first landing                              9.21
+C, single-rppd end segments, shared buffers       8.71
+D, and the leaner clock generator                 6.46
+F, with the redesigned integrator1                6.70
+G, as committed                                   6.99
+G, ideal P1D, P2D, P2DAC and waits (diagnostic)   4.90
+G, ideal clock phases (diagnostic)                3.79
+================================================  =========
+
+With ideal phases the probe took 14,211 time points and 45,616 Newton
+iterations against 18,915 and 67,257, most of the difference in the slow
+edges of P1D, P2D and P2DAC. The slow delay stages thus cost about a
+third of the CPU time at the default tolerance, and with them made ideal
+the probe passed every looser setting tried, at 3.0 s to 3.7 s a cycle.
+Runs at tt, cut to 22 cycles where noted:
+
+=============================  ===========  ==============  ==============
+Deck                           s a cycle    cycles a run    s a run
+=============================  ===========  ==============  ==============
+sine (22 cycles)               7.41         530             about 3,900
+dc (22 cycles)                 7.22         146             about 1,050
+startup (whole run)            6.84         48              329
+dc (whole run)                 6.80         146             993
+=============================  ===========  ==============  ==============
+
+The whole dc run read an error of 0.048 % at tt, and the startup runs took
+298 s at ss_cold, 266 s at ss_hot and 1,014 s at ff_hot, the last with
+eight runs on the eight cores (481 s in the first CI run).
+
+The sine bench now warms up for 16 cycles in place of 40, since the
+startup bench reads 9 to 15 cycles to settle over the corners, and the dc
+bench keeps its 16 and its 128-code window.
+
 5 Quantizer
 ==========================================================================
 
@@ -281,35 +562,33 @@ at tt over 10 samples:
    -4.3 mV at tt and -5.7 mV at ff_hot, since the two pairs no longer
    track in threshold and gate charge.
 
+5. A structural attempt (design review, finding R21): an always-on
+   preamplifier in each comparator, its signal and threshold pairs
+   (16u/0.6u) sharing diode-connected PMOS loads (2u/4u) on tails of about
+   4 uA, driving both pairs of the dynamic stage, with the threshold hold
+   switches and capacitors removed. The static pairs see a constant gate
+   charge, so nothing is lost from the summing node. Over 10 samples at tt
+   four runs stopped with 'timestep too small', and the six that ran read
+   0.70, 5.20, -3.17, -0.39, -2.41 and -5.51 aD/32, a sigma near
+   3.7 aD/32. The small diode loads and their mismatch, at a gain of only
+   about three, dominate.
+
 None is taken: attempt 4 trades the random offset for a shift of a
-quarter of the threshold spacing that moves with the corner. The summing
-node (about 1.39 pF a side) sets a floor near 0.9 aD/32 for this first
-stage. The candidate fixes are larger adder units, which allow larger
-pairs at the same a, or a first stage with a preamplifier or offset
-sampling. The row stays pending at 1.49 aD/32.
+quarter of the threshold spacing that moves with the corner, and attempt 5
+is worse than the first cut. With the comparator clock buffers shared
+in the flash (section 4.5) the row reads 1.29 aD/32 over 10 samples at
+tt, and it stays pending. The summing node (about 1.39 pF a side) sets a
+floor near 0.9 aD/32 for this first stage. The candidate fixes are larger
+adder units, which allow larger pairs at the same a, or offset sampling.
 
-4.3 CPU time a cycle over the 2 s budget
---------------------------------------------------------------------------
-
-``make probe`` (20 cycles at ss_cold) read 27.5 s of analysis time a
-cycle with a relative tolerance of 1e-4. The 40-cycle runs of section 4.1,
-item 7, at the default tolerance read 8.5 s a cycle at ss_cold, 6.5 s at
-ss_hot and 8.6 s at ff_hot, against the 2 s budget. The whole modulator
-takes about 1500 time points a cycle, nine tenths of them within 20 ns of
-the two CLK edges, where the clock phases, the comparators, the bridges and
-the switch drivers all move. The budget is missed; the sine bench's time
-limit is raised to 240 minutes and CI takes longer than its aim.
-
-After the harness went back to the default tolerance, ``make probe`` on
-2026-12-23 read 179.8 s of analysis time for its 20 cycles, 8.99 s a
-cycle at ss_cold, with one other whole-modulator run on the machine. The
-working limit is 3.5 s a cycle and the aim 2 s. The miss stands in
-``signoff/pending`` as ``probe_cpu`` until the flash's conditioning and the
-time-step control are mended.
+``make size`` rechecks the loop at the measured offset. With the four
+offsets at 3 sigma of 1.29 aD/32 in their worst sign pattern, x2 peaks at
+50.4 % against the 50 % of ``int2_swing`` (k2 = 1); at the first landing's
+1.49 aD/32 it read 55.4 %. That case is the model's x2 row, not built
+yet.
 
 6 Integrator swing
 ==========================================================================
-
 6.1 First integrator peak at the DAC edge
 --------------------------------------------------------------------------
 
@@ -324,11 +603,386 @@ An earlier version of this note put the cause in the load on ota1's
 output from integrator2 and the adder. The netlists show otherwise: the
 adder's x1 plates are switched to VCM during P2 and integrator2 samples
 x1 during P1, so in P2 x1 carries only its wire estimate and ota1's own
-output. The review of the first landing (finding R15 in
-``doc/design_review.rst``) traced the jump to the DAC edge itself. The
-edge couples through the units onto the virtual grounds, divided by the
-input pair's gate and parasitic capacitance, and reaches x1 whole because
-nothing loads x1 in P2, before ota1 slews it back. The candidate fixes
-are a load on x1 during P2, more ota1 current, or a DAC edge that ota1
-can follow within the 330 ns of ``int1_settle``. None is tried yet, and
-the row stays pending with its figure.
+output. The edge couples through the units onto the virtual grounds,
+divided by the input pair's gate and parasitic capacitance, and reaches x1
+whole because nothing loads x1 in P2, before ota1 slews it back (design
+review, finding R15).
+
+The charge of the largest step, about 0.7 pC a side, cannot pass ota1 in
+less than Q/I, 70 ns at the 10 uA a side that ota1 could then deliver.
+The attempts were judged on the ``settle`` bench at tt by the ratio of
+x1's wrong-way excursion to its final step (the largest step of ``make
+size``, 433 mV), with ``int1_settle`` beside it:
+
+1. Gate ramps on the reference switches (2.5 uA into 200 fF from the bias
+   lines, 1.2 V in about 120 ns): -0.6, 220 ns. A switch turns on within
+   a few nanoseconds once its gate passes the threshold, so a ramp alone
+   spreads the charge over only about 10 ns.
+2. The ramps and 1 pF across x1: -0.28, but 337 ns, over the 330 ns
+   limit. ota1 slewed for 100 ns and its boosters sat at the rail.
+3. The ramps, the 1 pF and ota1 at twice its currents (40 uA tail, 20 uA
+   in each cascode branch): -0.12, 237 ns.
+4. As 3 without the ramps: -0.37, 172 ns.
+
+Attempt 3 is taken. The settle bench then read 237, 273, 283 and 223 ns
+at tt, ss_cold, ss_hot and ff_hot, and the loop1 bench a phase margin of
+89 to 94 degrees. ota1 draws about 48 uW more. The sine bench prints the
+sampled state (``int1_state_pct``) beside the continuous peak that
+``int1_swing`` holds.
+
+
+7 Supplies, references and wire estimates
+==========================================================================
+
+7.1 Reference and supply decoupling
+--------------------------------------------------------------------------
+
+The first cut carried six 5 pF cap_cmim on VDD, VREFP and VREFN, about
+20,200 um^2, sized from a recharge time of 200 ns where 20 ohm and 10 pF
+give 0.2 ns (design review, finding R24). The decoupling is now sized
+from a droop budget for the bench's reference path (20 ohm from each pin
+to its source, 1 ohm at the supply pin): 5 mV at any instant, and the
+static value within 10 uV at the end of p2, where the integrators take
+their charge. With the DAC gate ramps of section 6.1 the DAC charge comes
+over tens of nanoseconds, so 2 pF on VDD and 1 pF on each reference are
+kept for the nanosecond edges of the drivers and comparators. A 20-cycle
+whole-modulator run at tt (the probe deck, saving the pins) read a worst
+droop of 3.6 mV on VREFP, 3.3 mV on VREFN and 2.9 mV on VDD, and at every
+p2 fall the static values (-0.20 mV, +0.20 mV and -0.11 mV, the ladder
+and idle currents through the pin resistances) to within 1 uV.
+
+7.2 MIM plate parasitics
+--------------------------------------------------------------------------
+
+The kit's cap_cmim model holds the plate-to-plate capacitance with its
+40 aF/um perimeter term, and leaves the plates' capacitance to the
+substrate to extraction, so the schematic had none (design review,
+finding R23). Every block not yet drawn now carries an estimate on its
+bottom-plate nets: about 12 aF/um^2 from Metal5 to the substrate, the
+series of the area capacitances from Metal1 to Metal5 in the SG13G2
+Process Specification, section 2.17, plus about 1 fF of wiring a unit.
+That is 1 fF on each 125 fF unit of integrator2 and 0.4 fF on each 50 fF
+unit of the adder. Integrator1 is drawn, and its extracted netlist holds
+its own.
+
+
+8 Measurements
+==========================================================================
+
+8.1 Short-record function figure
+--------------------------------------------------------------------------
+
+The sine bench's ``sndr_db`` took its noise from bins 3 and 4 of a Hann
+spectrum of the 512 codes, with bins 0 to 2 as tone. On the behavioural
+second-order 5-level loop over the pytest grid (the twelve grid phases and
+48 seeded ones) it read 87.6, 86.8 and 85.9 dB at 0, 0.3 and 1 mV of offset,
+with 4.3, 4.1 and 3.0 dB of spread. First-order records read 70 dB or more
+in 12 %, 3 % and 13 % of the cases, and an HD2 of -60 dBc read 68.3 dB,
+because bin 2 counted as tone.
+
+Part of the spread belongs to the record itself. Filtering the error of a
+long behavioural run with a sharp 10 kHz low-pass and taking its power over
+the span of the 512 codes gave 89.1 dB with 3.2 dB of spread over 100
+phases (2.8 and 3.2 dB at 0.3 and 1 mV), so no estimator from one period
+can do much better than about 3 dB.
+
+Four estimators were tried on 200 seeded phases. A rectangular
+least-squares fit of the tone, with the Hann spectrum of the residual,
+read 62 dB at 0.3 mV: the rectangular fit takes the leaked shaped noise at
+bin 1 (56 dB below the tone) as tone and leaves it in the residual.
+Fitting every band bin under Hann weights read 80 dB on average, since
+undoing the Hann mixing at the band edge lets the noise above the band in.
+Fitting the tone alone under Hann weights took up part of the HD2, which
+read 64 dB. Fitting the tone and its second harmonic under Hann weights,
+and counting the harmonic and the Hann spectrum of the residual in bins 1
+to 4, is the figure now. On the pytest grid, with the sine bench's 16
+warm-up codes (section 4.5), it reads 86.4, 85.4 and 84.8 dB with 3.4, 3.6
+and 2.8 dB of spread, every second-order case above 76 dB (lowest
+79.1 dB), first-order records at 70 dB or more in 5 %, 2 % and 0 % of the
+cases, and the HD2 at 60.0 dB (60.4 dB at most). The four first-order
+cases that miss are listed in ``tests/cases`` (three with the former 40
+warm-up codes). White noise reads
+within 0.5 dB of the power of the six band degrees of freedom that the tone
+fit leaves, and a tone at the band edge reads 0.79 dB high, because its Hann
+bin 5 lies outside the band.
+
+8.2 Phase margin taken modulo 360 degrees
+--------------------------------------------------------------------------
+
+The loop benches took ``pm_deg`` modulo 360 degrees, so a phase of -200
+degrees at unity gain read 340 degrees and passed. The decks now write the
+Tian probe's four vectors and the common-mode step, and ``loop_post.py``
+forms the loop gain, unwraps its phase from the lowest frequency and exits
+non-zero on a margin outside 0 to 180 degrees. A two-pole transconductor
+loop run in ngspice reads 51.90 degrees against 51.90 degrees from its
+formula, and 38.72 degrees against 38.71 degrees with twice the gain. At
+tt the margins are unchanged, 90.25 degrees for ota1 and 94.17 degrees for
+ota2. The unity-gain frequency is now interpolated in log frequency and
+reads 10.92 MHz for ota1 where the deck's linear interpolation read
+10.925 MHz.
+
+8.3 Settling measured against the value at 771 ns
+--------------------------------------------------------------------------
+
+The settle bench took each step's final value at 771 ns, just before P2
+falls, so a step that never settled read about the window length. Each
+step now runs a second time with its P2 held for 2.5 us from 760 ns into
+the cycle, input and selection frozen, and ``settle_post.py`` measures the
+band entry against the end of that run. A step still moving at the end of
+the held run reads the whole held run. The first version set the stop for
+the held runs after the clocked run, and ngspice warned that the breakpoint
+lay in the past before it stopped correctly anyway. A ``reset`` before the
+held runs removes the warning.
+
+At tt on the snapshot of the first landing the bench read 158.45 ns
+against 771 ns and reads 158.67 ns against the held final values, with the
+end of each window 0.00015 % of the step away from them. The bench takes
+2 min instead of 19 s. The planted tail fault read 1018 ns there (steps
+1018 ns, 979 ns, 1007 ns and 993 ns, each 76 % to 83 % short at the end of
+its window). On the current amplifier (40 uA tail) the bench reads 237.3 ns,
+the end of each held run within 0.5 % of a quarter band of its final
+value. The fault (4 uA) reads 2852 ns: the first step still creeps with
+the output common mode at 0.195 V after the hold, and the others settle
+after 1039 ns to 1087 ns.
+
+8.4 Bootstrap device voltages
+--------------------------------------------------------------------------
+
+The boot row held every terminal pair to 1.6 V, so the drain junction of
+the bootstrap pull-down and the boosted n-well, both against the
+substrate, counted against the oxide limit. The SG13G2 Process
+Specification (sections 2.1 and 2.2) gives VGS at most 1.65 V at 125 C,
+BVDSS at least 2.0 V for the NMOS and 2.2 V for the PMOS, and 12 V for the
+source and drain to body junctions. The bench now prints the gate-oxide and
+drain-source pairs, held to 1.6 V, and the junction pairs (drain and source
+to bulk, and the n-wells of the bootstrap PMOS to the substrate), held to
+6 V. The document gives no n-well to substrate figure, and that more lightly
+doped junction is held to the same 6 V. At ff_hot the oxide and
+drain-source pairs peak at 1.452 V, between the boosted plate of an
+integrator1 bootstrap and node x (XM3 gate to source, XM6 drain to
+source), and the junctions at 2.091 V, the n-well on that boosted plate
+against the substrate. On the snapshot of the first landing at tt the
+figures were 1.459 V and 1.992 V, and the larger equals the former single
+figure, 1.992 V, with the boosted gate to bulk unchanged at 1.992 V. On the
+current circuit at tt they read 1.458 V and 1.992 V.
+
+8.5 One harness for the block benches
+--------------------------------------------------------------------------
+
+loop1, loop2, settle and boot now include ``benches/block_harness.sp``
+for supplies, references, bias and the common clock phases. With all nine
+phases in it, loop2 read 0.50259 % of common-mode overshoot against
+0.50268 % before, since the edges of its unused P2DAC source add time
+points. Each deck now adds its own DAC phase or delayed P2. At tt loop1,
+settle (against 771 ns, recomputed from the clocked run: 158.44 ns against
+158.45 ns) and boot then read as before. loop2 reads 0.50262 % and an
+output common mode 10 uV higher. The old loop2 deck with the unused
+reference sources added read its old figures exactly, so the remaining
+difference is the position of the P2D sources in the netlist.
+
+8.6 Python packages in CI
+--------------------------------------------------------------------------
+
+Debian's python3 3.13 refuses pip into the system interpreter with an empty
+HOME ('externally-managed-environment'). ``.ci/run`` now makes
+``build/venv`` with ``python3 -m venv``, installing python3-venv when that
+fails, installs the pinned packages there and puts it first on PATH. Its
+part alone, run with an empty HOME and PATH=/usr/bin:/bin, gave numpy 2.4.6,
+scipy 1.17.1, pytest 9.2.0 and matplotlib 3.11.2 from the environment's
+python3, also in a child shell, in 17 s, and 1 s on a second run.
+
+
+9 Layout of the first integrator
+==========================================================================
+
+9.1 Floorplan and wiring
+--------------------------------------------------------------------------
+
+``make layout`` runs ``layout/integrator1.py`` in KLayout. The script reads
+``spice/integrator1.sp``, flattens integrator1 and places each kit device
+as its PCell, one at a time, in rows of one kind (NMOS, PMOS or MIM). A
+device that the floorplan does not name is still drawn, in a row of its
+own kind below the array, so a new device in the netlist costs placement
+quality but never goes missing.
+
+From the bottom up the rows are the NMOS half of the four DAC units, with
+the DAC gates and ramp drivers gathered in the middle, the two ramp
+capacitors, the PMOS half of the units, the two bootstraps, the bootstrap
+and decoupling capacitors, the ota1 loads, the PMOS cascodes, the CMFB,
+booster and output capacitors, the NMOS cascodes and boosters, the folding
+sinks, the input pair with its tail, the top-plate and reset switches, and
+the capacitor array. The rows are centred, and rows that hold both halves
+of ota1 or both bootstraps place the halves as mirror images. The input
+pair is drawn as two pieces a side in the order ABBA with the tail's four
+pieces at the two ends, and the sinks and loads as four pieces a side in
+the order ABBA ABBA. Each piece keeps an even finger count, so that the
+drain stripes are shared and the outer stripes are sources.
+
+The array holds the eight Cs1 units and the fourteen Ci1 units in four rows
+of six with two dummies, inside a ring of twenty-four dummy units. Each DAC
+unit's P and N capacitors sit at mirror places, and the Cs1 centroids of
+both sides fall on the array's centre. The odd count of seven Ci1 units a
+side leaves each side's centroid 0.2 of a row pitch and 0.4 of a column
+pitch off the centre, the two sides mirrored.
+
+Each transistor gets a contacted poly bar and a source bar below its
+diffusion and a drain bar above, all on Metal1. A Metal2 riser takes each
+bar up to a Metal3 track in the channel above the row, and a MIM's plates
+go up on Metal4. A net that reaches more than one channel gets a Metal4
+spine, placed as near the middle of its pins as the spacing to other
+spines (1.2 um) and to the MIMs' risers allows. Tracks at 0.8 um pitch
+share a height where their spans leave room.
+
+9.2 DRC
+--------------------------------------------------------------------------
+
+The first full drawing gave 36 NBL.a errors (nBuLay narrower than 1 um),
+all at ntap1 PCells. The deck grows its own buried layer inside every NWell
+wider than 3 um, 1 um in from the well's edge, and the 1.48 um square of
+nBuLay that the ntap1 PCell draws overlapped that grown layer only in part,
+which left slivers. The well ties are now drawn by the script with the
+PCell's Activ, contacts and Metal1 and no nBuLay. The first such tie held
+nine contacts at 0.28 um pitch and gave 1,580 Cnt.b errors; it now holds
+four at 0.4 um. Tracks as short as a single via later gave seven M3.d errors
+(area under 0.144 um2), and every track is now at least 0.8 um long. The
+kit's deck then finds no error.
+
+9.3 Extraction and settling
+--------------------------------------------------------------------------
+
+LVS matched from the first drawing. The first floorplan kept every spine in
+one column on the block's left side and ran the rows in the schematic's
+order, so the fold nodes, the virtual grounds and the outputs crossed most
+of the block. Magic extracted 4.20 pF of wiring, 392 fF of it on vgp, and
+the settling bench on the extracted netlist read 329.9 ns at tt against the
+330 ns row. That run was on the netlist before the booster capacitors came
+in and the boosters narrowed, so it does not compare exactly with the runs
+below.
+
+Each later attempt, on the netlist now in ``spice/integrator1.sp``, read as
+follows at ss_hot (the schematic with its wire estimates reads 283.8 ns).
+
+============================================================  ========  =========
+Attempt                                                        wiring    settle
+============================================================  ========  =========
+spines beside their pins, ota1 rows stacked so that each        2.70 pF   329.4 ns
+fold node spans three adjacent rows, input pair beside the
+switches and the array, shared tracks
+centred rows, track pitch 0.5 to 0.8 um, spine gap 0.75 to      2.22 pF   318.7 ns
+1.2 um
+input pair pieces of six fingers in place of three              2.17 pF   319.0 ns
+ramp drivers beside the units                                   2.17 pF   312.9 ns
+DAC gates and ramp drivers in the middle of the unit rows,      2.28 pF   310.4 ns
+ramp capacitors between the two unit rows (kept)
+an empty track on either side of dacn, dacp, vgp, vgn, topp     2.35 pF   307.4 ns
+and topn (not kept)
+============================================================  ========  =========
+
+The last attempt took dacn from 43 fF to 29 fF but made the block 35 um
+taller for 3 ns, so the layout stays at the one before it.
+
+To find where the time goes, the third attempt's extracted netlist was run
+again at ss_hot with groups of its wiring capacitors deleted. Without any
+wiring it read 281.0 ns, without the wiring on ota1's inner nets 315.7 ns,
+and without the wiring on vgp and vgn 312.2 ns, against 319.0 ns with all
+of it. Most of the cost is on the DAC ramp nodes dacn and dacp. Their
+wiring adds to the 200 fF ramp capacitors, so the ramp and the DAC charge
+arrive later: taking dacn from 69 fF to 53 fF gained 6 ns. The kept
+layout leaves 43 fF on dacn and 47 fF on dacp.
+
+Part of what Magic reports is no wire. Its area capacitance of poly counts
+the gate area too, so an input device's gate couples to its own well (the
+tail) and the sinks' gate to the substrate. Between vgp and FBP, the two
+plates of Ci1, it reports 42 fF beside the 3.29 pF of the MIMs, most likely
+TopMetal1 over Metal5 inside the MIMs, where the top plate shields the two.
+These stay in the signed-off netlist.
+
+9.4 Sign-off of the drawn block
+--------------------------------------------------------------------------
+
+``signoff run signoff/integrator1.toml`` first listed bias as a cell of
+its own with no layout, which kept int1_settle from being measured on the
+extracted netlist ('bias has no layout yet'). The configuration now lists
+integrator1 alone, and the settle bench brings in the bias schematic
+itself. The settle and loop1 benches read the tail current from the
+schematic's device name (``@n.x1.xa.xmt``), which the extracted netlist
+renumbers, so each run stopped with an ngspice error; the tail current is
+now read by the ``ota1`` bench on the schematic OTA. The schematic's
+wire-estimate capacitors, which LVS refuses as ideal elements, are gone
+from ``spice/integrator1.sp``. A run of the whole configuration with the
+bench and schematic in that form signed off: no DRC error, 145 devices and
+28 ports matched, 2,276 fF of wiring, and settling of 261.7 ns at tt,
+273.9 ns at ss_cold, 310.4 ns at ss_hot and 248.5 ns at ff_hot. The
+planted missing via (section 9.5) is caught by LVS.
+
+The script reads ``spice/integrator1.sp`` for the devices and their
+sizes, so a slip typed into the netlist is drawn too. The planted tail
+fault of the models configuration relies on that: its build step redraws
+the block, and ``int1_settle`` runs on the extraction of the slip.
+
+9.5 Planted layout fault
+--------------------------------------------------------------------------
+
+``tests/faults/layout_missing_via.patch`` leaves out the Via3 that joins
+vgp's Metal4 spine to its track in the channel above the input pair. LVS
+then finds 79 nets against 78, with the gates of the vgp half of the input
+pair on a net of their own.
+
+
+10 Crossings
+==========================================================================
+
+10.1 Block benches beyond the four corners
+--------------------------------------------------------------------------
+
+``make crossings`` runs the block benches at nine corners that the
+specification's ranges allow beyond the four of the lock (configuration
+``benches/crossings.toml``, outside CI). The runs below were made on the
+schematic of every block, integrator1 included, before its layout key was
+set; the comparator row took 10 mismatch samples at each corner.
+
+The figures of each crossing are listed below (pm in degrees, settle and
+clock delays in ns, boot voltages in V, the comparator in aD/32).
+
+============  =====  =====  ======  ======  ======  =====  =====  ======  =====  =====  ======  ====
+Corner        ota1   ota2   settle  boost1  boost2  oxide  junct  a       overl  p2d    p2dac   cmp
+============  =====  =====  ======  ======  ======  =====  =====  ======  =====  =====  ======  ====
+ss_cold_high  90.0   93.8   256.5   84.7    87.2    1.577  2.111  0.1459  4.67   2.71   16.5    1.03
+ff_hot_low    88.6   89.3   2852.5  85.8    87.5    1.345  1.870  0.1416  7.73   4.85   27.0    1.70
+ff_cold       88.1   88.8   198.1   83.2    86.1    1.455  2.090  0.1428  3.96   2.43   14.9    1.12
+ss_bcs        90.7   97.3   238.6   85.2    87.7    1.436  1.869  0.1431  9.31   5.51   32.0    1.49
+ff_wcs        88.4   87.6   264.8   87.0    88.3    1.477  2.113  0.1447  5.82   3.68   20.0    1.26
+sf_cold       91.7   100.0  214.9   84.2    86.8    1.473  1.877  0.1445  6.14   3.65   21.8    1.45
+fs_cold       91.0   103.7  220.9   84.2    86.8    1.423  1.876  0.1443  5.96   3.53   22.6    1.42
+sf_hot        88.8   89.0   252.8   85.8    88.0    1.496  2.107  0.1445  6.18   3.82   20.4    1.24
+fs_hot        88.7   88.4   255.2   86.1    88.0    1.451  2.103  0.1438  6.20   3.82   21.3    1.22
+============  =====  =====  ======  ======  ======  =====  =====  ======  =====  =====  ======  ====
+
+ss_cold_high is ss at 1.32 V and -40 C with wcs passives, ff_hot_low ff at
+1.08 V and 85 C with bcs passives, ff_cold ff at 1.32 V and -40 C, ss_bcs
+ss at 1.08 V and 85 C with bcs passives, ff_wcs ff at 1.32 V and 85 C with
+wcs passives, and the sf and fs corners typical passives at 1.08 V and
+-40 C or 1.32 V and 85 C.
+
+Three cases fail, and two stay listed in ``signoff/pending``:
+
+1. The adder bench's operating point failed at fs_cold, with both phases
+   low at the start and the summing nodes held by gmin alone, as in the
+   comparator bench (section 4.4). The bench now starts in P2, and fs_cold
+   reads an attenuation of 0.1443.
+2. The settle bench reads 2852.5 ns at ff_hot_low. Steps 5 to 7 settle
+   within 217 ns, but during the first step's held run x1 drifts by
+   0.25 mV over 2.6 us while its common mode climbs from 0.65 V to 0.67 V:
+   the CMFB, refreshed only in P1, leaks at 85 C, and the quiet test of
+   section 8.3 reads the drift as settling that never ends. Listed as
+   ``crossing_settle_ff_hot_low``.
+3. At ff_cold and ss_cold_high, fast devices at 1.32 V and -40 C, the
+   clock generator's slow stages run short: non-overlap 3.96 ns and
+   4.67 ns against the 5 ns of the plan, p2d 2.43 ns and 2.71 ns after
+   p2 against 3 ns, and p2dac 14.9 ns after the p1 fall at ff_cold against
+   15 ns. The first landing also missed there. Listed as
+   ``crossing_clockgen_cold``.
+
+The comparator row is missed at every crossing, as at tt, and stays
+pending as it is.
+

@@ -175,83 +175,112 @@ test or run that is to cover each one; the rows they touch are in
        flash is poorly conditioned at the comparator reset, which stops
        looser tolerances with a singular matrix.
      - serious
-     - Open. Condition the flash at the cause, then loosen the time-step
-       control with an accuracy run, and cut device evaluations.
-     - ``make probe`` at ss_cold (``probe_cpu`` in ``signoff/pending``);
-       the CPU table of a finished CI run in the README.
+     - Partly fixed. The ladder's end segments are single rppd devices,
+       the comparators share one set of clock buffers, and the clock
+       generator has 58 PSP devices in place of 84: 6.39 s a cycle at
+       ss_cold in place of 9.21 s. Every looser time-step setting still
+       stopped some run at the slow delay stages of the clock generator,
+       so the harness keeps the default (design notes, sections 4.4 to
+       4.8). Open in ``signoff/pending`` as ``probe_cpu``.
+     - ``make probe`` at ss_cold; ``make accuracy``; the CPU table of a
+       finished CI run in the README.
    * - R15
      - x1 jumps by about its own final step, the other way, at every DAC
        edge, because nothing loads x1 in P2 (design notes, section 6.1).
      - serious
-     - Open. A load on x1 in P2, more ota1 current or a slower DAC edge.
-     - ``sine`` at every corner, ``int1_swing`` (pending), with the sampled
-       state printed beside it.
+     - Fixed. Gate ramps on the DAC reference switches, 1 pF across x1
+       and ota1 at twice its currents; on the settle bench the wrong-way
+       excursion fell from -1.0 to -0.12 of the step (design notes,
+       section 6.1).
+     - ``sine`` at every corner: ``int1_swing`` with ``int1_state_pct``
+       printed beside it; ``settle``.
    * - R16
      - The one-transistor cascode boosters saturate on large DAC edges, and
        their own loops are not shown stable.
      - serious
-     - Open. Boosters with margin and a project row for each booster loop's
-       stability at every corner.
-     - That row, not built yet.
+     - Fixed. A 100 fF capacitor on each booster output and narrower
+       boosters: margins of 85 to 89 degrees, fold node 0.18 V to 0.34 V
+       (design notes, section 3.9).
+     - The ``booster`` bench, rows ``ota1_booster_pm`` and
+       ``ota2_booster_pm`` at every corner.
    * - R17
      - The sine bench's 512-code SNDR has four degrees of freedom of noise
        (4 dB spread on an ideal loop), so it is a function check.
      - serious
-     - Open. Call it a short-record function figure, and take it with a
-       lower-variance estimator whose spread is measured in pytest.
-     - That pytest, not built yet.
+     - Fixed. The figure is called a short-record function figure, and is
+       taken by a Hann-weighted least-squares fit of the tone and its
+       second harmonic (design notes, section 8.1).
+     - pytest (``tests/test_spectrum.py``): spread and first-order
+       readings on fixed seeds, with the misses listed in
+       ``tests/cases/short_record_misses.csv``.
    * - R18
      - pm_deg is taken modulo 360, settling is measured against the value
        at the end of the window, and the dc, sine and startup scripts have
        no known-answer tests.
      - serious
-     - Open. Unwrapped phase failing outside 0 to 180 deg, settling against
-       a long-run final value, known-answer tests with factor-of-2 and sign
-       cases.
-     - pytest, not built yet.
+     - Fixed. ``loop_post.py`` unwraps the phase and fails outside 0 to
+       180 degrees; ``settle_post.py`` measures against a held final
+       value; known-answer tests for every post script (design notes,
+       sections 8.2 and 8.3).
+     - pytest (``tests/test_post.py``, ``tests/test_block_post.py``,
+       ``tests/test_loop.py``), with a two-pole network run in ngspice.
    * - R19
      - Reset does not hold integrator1 at ss_cold: P2DAC still drives all
        four units to -D during reset.
      - serious
-     - Open. Hold P2DAC low in reset, or a balanced selection.
-     - ``startup`` printing x1 at the reset release, not built yet.
+     - Fixed. P2DAC is held low while RST is high; x1 at the reset
+       release reads under 0.01 mV at every corner (design notes, section
+       4.6).
+     - ``startup`` at every corner, printing ``x1_release_mv``; the
+       clockgen block bench's ``p2dac_reset_mv``.
    * - R20
      - ``boot_voltage`` counts a reverse-biased junction against an oxide
        limit (design notes, section 3.8).
      - minor
-     - Open. An oxide and drain-source row at 1.6 V and a junction row at
-       half the breakdown of the SG13G2 Process Specification, sections
-       2.1 and 2.2.
-     - ``boot`` at ff_hot; ``boot_voltage`` is pending as it stands.
+     - Fixed. Rows ``boot_oxide_voltage`` (1.6 V) and
+       ``boot_junction_voltage`` (6 V, half the 12 V junction breakdown),
+       citing the SG13G2 Process Specification, sections 2.1 and 2.2
+       (design notes, section 8.4).
+     - ``boot`` at ff_hot.
    * - R21
      - At the measured comparator offset, the worst 3-sigma pattern moves
        x2 more than the plan allowed.
      - minor
-     - Open. One structural attempt on the comparator, and ``make size``
-       rechecking x2 at the measured sigma.
-     - ``comparator_offset`` (pending); the model's x2 peak, not built.
+     - Open. One structural attempt, a preamplifier, read a sigma near
+       3.7 aD/32 and is not taken (design notes, section 5.1, attempt 5).
+       ``make size`` rechecks x2 at the measured 1.29 aD/32: 50.4 % in
+       the worst 3-sigma pattern.
+     - ``comparator_offset`` (pending); ``make size``; the model's x2
+       peak, not built.
    * - R22
      - The cascode bias line VBPC is shared and undecoupled, so ota1's DAC
        kick reaches ota2.
      - minor
-     - Open. Decouple at each OTA or give each its own branch.
+     - Fixed. VBP, VBPC and VBN decoupled at each OTA, 1 pF in
+       integrator1 and 0.5 pF in integrator2 (design notes, section
+       3.10).
      - ``loop2`` and ``sine``.
    * - R23
      - The schematic has no MIM plate parasitics, which the kit leaves to
        extraction.
      - minor
-     - Open. Plate and wiring estimates from the process specification in
-       the wire loads of every block not yet drawn.
-     - ``settle`` and ``sine`` before and after.
+     - Fixed. Bottom-plate and wiring estimates in integrator2 and the
+       adder, and in the comparator's hold nodes; integrator1 is
+       extracted (design notes, section 7.2).
+     - ``settle`` (extracted) and ``sine``.
    * - R24
      - The 30 pF of reference and supply decoupling is sized from a wrong
        recharge time.
      - minor
-     - Open. Size it from a droop budget at the end of P2.
-     - ``sine``.
+     - Fixed. 2 pF on VDD and 1 pF on each reference, from a budget of 5
+       mV at any instant and the static value within 10 uV at the end of
+       p2 (design notes, section 7.1).
+     - A 20-cycle run saving the pins (design notes, section 7.1);
+       ``sine``.
    * - R25
      - ``.ci/run`` installs Python packages into the system interpreter,
        which Debian's Python refuses.
      - minor
-     - Open. A virtual environment made by ``.ci/run``.
+     - Fixed. ``.ci/run`` makes ``build/venv`` and installs the pinned
+       packages there (design notes, section 8.6).
      - CI in a clean clone with an empty HOME.

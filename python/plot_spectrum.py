@@ -16,7 +16,7 @@ import rawfile
 import spectrum
 
 FS = 1.28e6
-WARMUP = 40
+WARMUP = 16
 RECORD = 512
 
 

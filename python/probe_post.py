@@ -16,6 +16,8 @@ def main():
     if not found:
         sys.exit(f"{log} holds no analysis time")
     seconds = float(found[-1])
+    if not seconds > 0:
+        sys.exit(f"{log} gives {seconds} s of analysis time")
     print(f"cpu_s = {seconds:.6g}")
     print(f"cpu_s_per_cycle = {seconds / CYCLES:.6g}")
 

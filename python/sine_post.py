@@ -1,12 +1,13 @@
 # ==========================================================================
-# sine_post.py  SNDR and integrator swings of the sine bench
+# sine_post.py  function figure, swings and power of the sine bench
 # ==========================================================================
 import numpy as np
 
 import codes
+import rawfile
 import spectrum
 
-WARMUP = 40
+WARMUP = 16
 RECORD = 512
 BIAS_CURRENT = 5e-6
 BIAS_SHUNT = 10e6
@@ -28,9 +29,13 @@ def main():
 
     setup, hold = codes.output_timing(waves, read)
 
+    # x1 as the next cycle takes it, beside the continuous peak
+    state = (rawfile.sample(waves, "v(xdut.x1p)", read) - rawfile.sample(waves, "v(xdut.x1n)", read))
+
     codes.report({
         "sndr_db": spectrum.short_sndr_db(levels.astype(float)),
         "int1_swing_pct": spectrum.peak_share_pct(x1, reference),
+        "int1_state_pct": spectrum.peak_share_pct(state, reference),
         "int2_swing_pct": spectrum.peak_share_pct(x2, reference),
         "reference_v": reference,
         "power_uw": 1e6 * power,

@@ -23,6 +23,8 @@ BAND = FS / (2 * OSR)      # 10 kHz
 INPUT_DBFS = -3.0
 SWING_TARGET = 0.40        # share of D at 3 sigma comparator offsets
 OFFSET_SIGMA = REFERENCE / 32   # comparator sigma referred to y (a D / 32 at the comparator)
+MEASURED_OFFSET_RATIO = 1.29    # comparator sigma in a D / 32, comparator bench, 10 samples at tt
+X2_LIMIT = 0.50                 # int2_swing
 HOT_KELVIN = 273.15 + 85
 BCS_FACTOR = 0.9           # cap_cmim bcs against typical
 OTA_NOISE_FACTOR = 1.5
@@ -94,17 +96,17 @@ def sqnr_db(a1, a2, count=16384):
     return sndr
 
 
-def offset_patterns():
+def offset_patterns(sigma=OFFSET_SIGMA):
     """Every sign pattern of four comparator offsets at 3 sigma."""
-    return [np.array(signs) * 3 * OFFSET_SIGMA for signs in itertools.product((-1, 1), repeat=4)]
+    return [np.array(signs) * 3 * sigma for signs in itertools.product((-1, 1), repeat=4)]
 
 
-def swing_runs(a1, a2, k1=1.0, k2=1.0, count=2048, seed=5):
+def swing_runs(a1, a2, k1=1.0, k2=1.0, count=2048, seed=5, sigma=OFFSET_SIGMA):
     """Peak |x1|, |x2|, |y| and largest x1 step over offset patterns and input phases."""
     rng = np.random.default_rng(seed)
     c1, c2 = loop.coefficients(a1, a2, k1, k2)
     x1_peak = x2_peak = y_peak = step = 0.0
-    for offsets in offset_patterns():
+    for offsets in offset_patterns(sigma):
         for cycles in (count / 512, count / 128):
             u = loop.sine(count, cycles, amplitude(), phase=rng.uniform(0, 2 * np.pi))
             _, v, x1, x2 = loop.simulate(u, k1, k2, c1, c2, reference=REFERENCE,
@@ -180,6 +182,8 @@ def realise(a1, a2, k1_max, k1k2_max, cs1):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--json", help="write the sizes here")
+    parser.add_argument("--offset-ratio", type=float, default=MEASURED_OFFSET_RATIO,
+                        help="measured comparator offset sigma, in units of a D / 32")
     args = parser.parse_args()
 
     # NTF choice
@@ -229,6 +233,14 @@ def main():
     print(f"  x1 peak {sizes['x1_peak_pct']:.1f} %  x2 peak {sizes['x2_peak_pct']:.1f} %  "
           f"(target {100 * SWING_TARGET:.0f} %, comparators at 3 sigma = {3 * OFFSET_SIGMA * 1e3:.1f} mV at y)")
     print(f"  largest one-cycle x1 change {step * 1e3:.1f} mV differential (settle bench step)")
+
+    # recheck at the measured comparator offset
+    measured_sigma = args.offset_ratio * OFFSET_SIGMA
+    _, x2_measured, _, _ = swing_runs(realised_a1, realised_a2, k1, k2, sigma=measured_sigma)
+    sizes.update({"offset_ratio": args.offset_ratio, "x2_peak_measured_pct": 100 * x2_measured / REFERENCE})
+    verdict = "within" if x2_measured <= X2_LIMIT * REFERENCE else "over"
+    print(f"  at the measured offset, {args.offset_ratio:.2f} a D / 32 at 3 sigma: x2 peak "
+          f"{sizes['x2_peak_measured_pct']:.1f} %, {verdict} the {100 * X2_LIMIT:.0f} % of int2_swing")
     print(f"  SQNR {final_sqnr:.1f} dB at -3 dBFS")
 
     print("\nSampling capacitor")

@@ -9,11 +9,15 @@ class SpectrumError(ValueError):
     pass
 
 
-def _power(record, window):
+def _record(record):
     record = np.asarray(record, dtype=float)
     if record.ndim != 1 or len(record) < 16 or not np.all(np.isfinite(record)):
         raise SpectrumError("record must be a finite 1-D sequence of 16 or more values")
-    record = record - np.mean(record)
+    return record - np.mean(record)
+
+
+def _power(record, window):
+    record = _record(record)
     w = get_window(window, len(record), fftbins=True)
     return np.abs(np.fft.rfft(record * w)) ** 2
 
@@ -23,25 +27,48 @@ def _power(record, window):
 # --------------------------------------------------------------------------
 
 def short_sndr_db(record, signal_bin=1, band_bin=4):
-    """SNDR of a coherent record with a periodic Hann window.
+    """Short-record function figure of a coherent record, in dB.
 
-    The tone takes bins signal_bin - 1 to signal_bin + 1. Noise and
-    distortion are the remaining bins up to band_bin, DC excluded.
+    The mean is removed. Under a periodic Hann window the tone at
+    signal_bin and its second harmonic are fitted by weighted least
+    squares. Noise and distortion are the harmonic and the power of what is
+    left in bins 1 to band_bin of its Hann spectrum.
     """
-    power = _power(record, "hann")
-    if band_bin >= len(power):
+    record = _record(record)
+    count = len(record)
+    if band_bin >= count // 2:
         raise SpectrumError("band edge beyond the spectrum")
+    noise_bins = [k for k in range(1, band_bin + 1) if k != signal_bin]
+    if len(noise_bins) < 2:
+        raise SpectrumError(f"only {len(noise_bins)} noise bins remain in band")
+
+    window = get_window("hann", count, fftbins=True)
+    power = np.abs(np.fft.rfft(record * window)) ** 2
     peak = 1 + int(np.argmax(power[1:band_bin + 1]))
     if peak != signal_bin:
         raise SpectrumError(f"largest band bin {peak} is not the signal bin {signal_bin}")
-    tone = list(range(max(signal_bin - 1, 0), signal_bin + 2))
-    noise = [k for k in range(1, band_bin + 1) if k not in tone]
-    if len(noise) < 2:
-        raise SpectrumError(f"only {len(noise)} noise bins remain in band")
-    noise_power = power[noise].sum()
-    if noise_power <= 0:
+
+    # The second harmonic is fitted beside the tone, since a Hann-weighted
+    # tone fit alone takes up part of it. Each further fitted bin lets more
+    # of the shaped noise above the band in, through the unmixed leakage.
+    n = np.arange(count)
+    fitted = [signal_bin] + ([2 * signal_bin] if 2 * signal_bin < band_bin else [])
+    columns = [np.ones(count)]
+    for k in fitted:
+        columns += [np.sin(2 * np.pi * k * n / count), np.cos(2 * np.pi * k * n / count)]
+    basis = np.column_stack(columns)
+    weight = np.sqrt(window)
+    coefficients = np.linalg.lstsq(basis * weight[:, None], record * weight, rcond=None)[0]
+    powers = (coefficients[1::2] ** 2 + coefficients[2::2] ** 2) / 2
+
+    # residual power in band, from its Hann spectrum
+    residual = np.abs(np.fft.rfft((record - basis @ coefficients) * window)) ** 2
+    residual_power = 2 * residual[1:band_bin + 1].sum() / (count * np.sum(window ** 2))
+
+    noise = residual_power + powers[1:].sum()
+    if noise <= 0:
         raise SpectrumError("no noise in band")
-    return 10 * np.log10(power[tone].sum() / noise_power)
+    return 10 * np.log10(powers[0] / noise)
 
 
 # --------------------------------------------------------------------------

@@ -31,6 +31,8 @@ XMP A ONB B VDD sg13_lv_pmos w={w} l=0.13u
 * are not used.
 
 * P side capacitors, 4 : 14 : 7 units of 50 fF
+* Each unit's bottom plate (Metal5) carries about 0.4 fF to the substrate
+* (12 aF/um2) and about 0.3 fF of wiring, in the plate estimates below.
 XCUP1 SUMP plate_up cap_cmim w=5.77u l=5.77u
 XCUP2 SUMP plate_up cap_cmim w=5.77u l=5.77u
 XCUP3 SUMP plate_up cap_cmim w=5.77u l=5.77u
@@ -65,8 +67,10 @@ XRUP plate_up VCM P2 P2B VDD VSS adder_switch w=2u       $ reset, 0.2 pF in P2
 XRX1P plate_x1p VCM P2 P2B VDD VSS adder_switch w=4u     $ reset, 0.7 pF in P2
 XRX2P plate_x2p VCM P2 P2B VDD VSS adder_switch w=2u     $ reset, 0.35 pF in P2
 XRSP SUMP VCM P2 P2B VDD VSS adder_switch w=2u         $ reset, small junction on the sum
-CWP SUMP VSS 10f                                      $ wire estimate
-CWXP plate_x1p VSS 5f                              $ wire estimate
+CWP   SUMP      VSS 10f                                $ wire estimate
+CWUP  plate_up  VSS 3f                                 $ four bottom plates and wiring
+CWXP  plate_x1p VSS 10f                                $ fourteen bottom plates and wiring
+CWYP  plate_x2p VSS 5f                                 $ seven bottom plates and wiring
 
 * N side capacitors, 4 : 14 : 7 units of 50 fF
 XCUN1 SUMN plate_un cap_cmim w=5.77u l=5.77u
@@ -103,6 +107,8 @@ XRUN plate_un VCM P2 P2B VDD VSS adder_switch w=2u       $ reset, 0.2 pF in P2
 XRX1N plate_x1n VCM P2 P2B VDD VSS adder_switch w=4u     $ reset, 0.7 pF in P2
 XRX2N plate_x2n VCM P2 P2B VDD VSS adder_switch w=2u     $ reset, 0.35 pF in P2
 XRSN SUMN VCM P2 P2B VDD VSS adder_switch w=2u         $ reset, small junction on the sum
-CWN SUMN VSS 10f                                      $ wire estimate
-CWXN plate_x1n VSS 5f                              $ wire estimate
+CWN   SUMN      VSS 10f                                $ wire estimate
+CWUN  plate_un  VSS 3f                                 $ four bottom plates and wiring
+CWXN  plate_x1n VSS 10f                                $ fourteen bottom plates and wiring
+CWYN  plate_x2n VSS 5f                                 $ seven bottom plates and wiring
 .ends adder

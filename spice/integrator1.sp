@@ -16,10 +16,6 @@ XM6   x    G    top  top  sg13_lv_pmos w=0.3u l=0.5u       $ holds XM3 off, weak
 XM7   G    VDD  mid  VSS  sg13_lv_nmos w=0.6u l=0.13u      $ cascode keeps the pull-down within 1.6 V
 XM8   mid  CKB  VSS  VSS  sg13_lv_nmos w=0.6u l=0.13u      $ gate pull-down
 
-* wire estimate
-C1 G   VSS 3f
-C2 x   VSS 5f
-C3 mid VSS 1f
 .ends integrator1_boot
 
 * --------------------------------------------------------------------------
@@ -50,30 +46,31 @@ XGNP  botn P2DACB refn VDD  sg13_lv_pmos w=2u l=0.13u      $ matches XGPP
 .ends integrator1_unit
 
 * --------------------------------------------------------------------------
+* OTA half: input device, folding sink, boosted cascode, PMOS source
+* --------------------------------------------------------------------------
+* The booster's output BOOST and the cascode gate GATE are joined by the
+* OTA. They are separate ports so that the booster bench can open that
+* loop on this subcircuit.
+.subckt integrator1_half OUT IN TAIL CTL BOOST GATE VBP VBPC VDD VSS
+XM    fold  IN    TAIL TAIL sg13_lv_pmos w=120u l=1.6u ng=12 $ W*L 192 um2 for 1/f noise
+XMN   fold  CTL   VSS  VSS  sg13_lv_nmos w=48u l=4u ng=16    $ 40 uA, long for 1/f and output resistance
+XMC   OUT   GATE  fold VSS  sg13_lv_nmos w=16u l=0.5u ng=2   $ 20 uA, small gate for a fast booster
+XMA   BOOST fold  VSS  VSS  sg13_lv_nmos w=4u l=1u           $ booster, narrow for a fold node of 0.19 V to 0.35 V
+XMB   BOOST VBP   VDD  VDD  sg13_lv_pmos w=8u l=2u           $ half PMOS unit, 2.5 uA
+XCB   BOOST VSS   cap_cmim w=8.1u l=8.1u                  $ 100 fF sets the booster loop's unity gain below the fold pole
+XMPC  OUT   VBPC  src  src  sg13_lv_pmos w=32u l=0.5u ng=4   $ 20 uA, low vdsat for the 0.75 V output
+XMP   src   VBP   VDD  VDD  sg13_lv_pmos w=128u l=4u ng=16   $ four PMOS units stretched to l=4u for 1/f
+.ends integrator1_half
+
+* --------------------------------------------------------------------------
 * OTA: PMOS-input folded cascode, boosted NMOS cascodes, SC CMFB
 * --------------------------------------------------------------------------
 .subckt integrator1_ota INP INN OUTP OUTN VCM P1 P1B P2 P2B RST VBP VBPC VBN VDD VSS
 
-* input pair
-XMT   tail VBP   VDD  VDD  sg13_lv_pmos w=64u l=2u ng=8    $ four PMOS units, 20 uA
-XM1   fn   INP   tail tail sg13_lv_pmos w=120u l=1.6u ng=12 $ W*L 192 um2 for 1/f noise
-XM2   fp   INN   tail tail sg13_lv_pmos w=120u l=1.6u ng=12 $ matches XM1
-
-* folding sinks, gate from the CMFB
-XMN1  fn   ctl   VSS  VSS  sg13_lv_nmos w=24u l=4u ng=8    $ 20 uA, long for 1/f and output resistance
-XMN2  fp   ctl   VSS  VSS  sg13_lv_nmos w=24u l=4u ng=8    $ matches XMN1
-
-* cascodes and sources
-XMNC1 OUTN gn    fn   VSS  sg13_lv_nmos w=8u l=0.5u        $ 10 uA, small gate for a fast booster
-XMNC2 OUTP gp    fp   VSS  sg13_lv_nmos w=8u l=0.5u        $ matches XMNC1
-XMA1  gn   fn    VSS  VSS  sg13_lv_nmos w=8u l=1u ng=2     $ booster, its Vgs puts the fold node at 0.15 V to 0.32 V
-XMA2  gp   fp    VSS  VSS  sg13_lv_nmos w=8u l=1u ng=2     $ matches XMA1
-XMB1  gn   VBP   VDD  VDD  sg13_lv_pmos w=8u l=2u          $ half PMOS unit, 2.5 uA
-XMB2  gp   VBP   VDD  VDD  sg13_lv_pmos w=8u l=2u          $ matches XMB1
-XMPC1 OUTN VBPC  sn   sn   sg13_lv_pmos w=16u l=0.5u ng=2  $ 10 uA, low vdsat for the 0.75 V output
-XMPC2 OUTP VBPC  sp   sp   sg13_lv_pmos w=16u l=0.5u ng=2  $ matches XMPC1
-XMP1  sn   VBP   VDD  VDD  sg13_lv_pmos w=64u l=4u ng=8    $ two PMOS units stretched to l=4u for 1/f, 10 uA
-XMP2  sp   VBP   VDD  VDD  sg13_lv_pmos w=64u l=4u ng=8    $ matches XMP1
+* tail and halves, INP folds into OUTN
+XMT   tail VBP   VDD  VDD  sg13_lv_pmos w=128u l=2u ng=16  $ eight PMOS units, 40 uA for the DAC charge
+XHN   OUTN INP tail ctl gn gn VBP VBPC VDD VSS integrator1_half
+XHP   OUTP INN tail ctl gp gp VBP VBPC VDD VSS integrator1_half
 
 * switched-capacitor CMFB, refreshed in P1
 XCC1  ctl  OUTP cap_cmim w=5.8u l=5.8u                     $ 50 fF sense, weak so the CM step stays monotonic
@@ -92,10 +89,6 @@ XS2P  cmd  P2B  OUTN VDD  sg13_lv_pmos w=2u l=0.13u        $ matches XS1P
 XS3   cma  P2   ctl  VSS  sg13_lv_nmos w=0.3u l=0.13u      $ near 0.4 V, NMOS is enough
 XS4   ctl  RST  VBN  VSS  sg13_lv_nmos w=0.3u l=0.13u      $ reset: control on the sink replica
 
-* wire estimate
-C1 OUTP VSS 5f
-C2 OUTN VSS 5f
-C3 ctl  VSS 5f
 .ends integrator1_ota
 
 * --------------------------------------------------------------------------
@@ -108,15 +101,26 @@ C3 ctl  VSS 5f
 XBP   INP  gp   P1D  P1DB VDD VSS integrator1_boot
 XBN   INN  gn   P1D  P1DB VDD VSS integrator1_boot
 
-* DAC driver
-XDP   p2dacb P2DAC VDD VDD sg13_lv_pmos w=1u l=0.13u       $ drives eight PMOS gates
-XDN   p2dacb P2DAC VSS VSS sg13_lv_nmos w=0.5u l=0.13u     $ half the PMOS
+* DAC gate ramps
+* The reference switches turn on along a ramp of about 100 ns, so that
+* ota1 can follow the charge. A hard edge kicked the virtual grounds and
+* x1 as far as the final step, the other way, before ota1 slewed back.
+XDP   p2dacb P2DAC VDD  VDD  sg13_lv_pmos w=1u l=0.13u     $ inverter for the ramp switches
+XDN   p2dacb P2DAC VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u   $ half the PMOS
+XRS1  rampsp VBP   VDD  VDD  sg13_lv_pmos w=8u l=2u        $ half PMOS unit, 2.5 uA charges the NMOS gates
+XRW1  dacn   p2dacb rampsp VDD sg13_lv_pmos w=1u l=0.13u   $ starts the rise
+XRD1  dacn   p2dacb VSS  VSS  sg13_lv_nmos w=1u l=0.13u    $ fast turn-off at the P2DAC fall
+XCR1  dacn   VSS   cap_cmim w=11.5u l=11.5u                $ 200 fF, 1.2 V in about 100 ns at 2.5 uA
+XRS2  rampsn VBN   VSS  VSS  sg13_lv_nmos w=3u l=4u        $ sink replica, 2.5 uA discharges the PMOS gates
+XRW2  dacp   P2DAC rampsn VSS  sg13_lv_nmos w=1u l=0.13u   $ starts the fall
+XRU2  dacp   P2DAC VDD  VDD  sg13_lv_pmos w=2u l=0.13u     $ fast turn-off at the P2DAC fall
+XCR2  dacp   VSS   cap_cmim w=11.5u l=11.5u                $ matches XCR1
 
 * four DAC units, Cs1 = 4 x 470 fF a side
-XU0   SEL0 P2DAC p2dacb gp gn INP INN VREFP VREFN topp topn VDD VSS integrator1_unit
-XU1   SEL1 P2DAC p2dacb gp gn INP INN VREFP VREFN topp topn VDD VSS integrator1_unit
-XU2   SEL2 P2DAC p2dacb gp gn INP INN VREFP VREFN topp topn VDD VSS integrator1_unit
-XU3   SEL3 P2DAC p2dacb gp gn INP INN VREFP VREFN topp topn VDD VSS integrator1_unit
+XU0   SEL0 dacn dacp gp gn INP INN VREFP VREFN topp topn VDD VSS integrator1_unit
+XU1   SEL1 dacn dacp gp gn INP INN VREFP VREFN topp topn VDD VSS integrator1_unit
+XU2   SEL2 dacn dacp gp gn INP INN VREFP VREFN topp topn VDD VSS integrator1_unit
+XU3   SEL3 dacn dacp gp gn INP INN VREFP VREFN topp topn VDD VSS integrator1_unit
 
 * top plates: VCMI in P1, virtual ground in P2
 XTP1  topp P1   VCMI VSS  sg13_lv_nmos w=1u l=0.13u        $ about 1 kohm, charge injection small
@@ -153,16 +157,15 @@ XRVN  vgn  RST  VCMI VSS  sg13_lv_nmos w=0.5u l=0.13u      $ matches XRVP
 * amplifier, vgp on the inverting input so OUTP follows INP
 XA    vgn vgp OUTP OUTN VCM P1 P1B P2 P2B RST VBP VBPC VBN VDD VSS integrator1_ota
 
+* output load in p2
+XCL   OUTP OUTN cap_cmim w=26u l=26u                       $ 1 pF across x1 holds it while ota1 takes up the DAC charge
+
 * local supply decoupling for the switch drivers and bootstraps
 XCD   VDD  VSS  cap_cmim w=26u l=26u                       $ 1 pF
 
-* wire estimate
-C1 vgp  VSS 5f
-C2 vgn  VSS 5f
-C3 topp VSS 5f
-C4 topn VSS 5f
-C5 FBP  VSS 5f
-C6 FBN  VSS 5f
-C7 gp   VSS 5f
-C8 gn   VSS 5f
+* bias decoupling, so that ota1's edges stay off ota2's bias lines
+XCBP  VBP  VDD  cap_cmim w=26u l=26u                       $ 1 pF
+XCBC  VBPC VDD  cap_cmim w=26u l=26u                       $ 1 pF
+XCBN  VBN  VSS  cap_cmim w=26u l=26u                       $ 1 pF
+
 .ends integrator1

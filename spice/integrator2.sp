@@ -3,30 +3,30 @@
 * ==========================================================================
 
 * --------------------------------------------------------------------------
+* OTA half: the first OTA's half at 3.75 uA a side
+* --------------------------------------------------------------------------
+* BOOST and GATE are joined by the OTA, and are separate ports for the
+* booster bench.
+.subckt integrator2_half OUT IN TAIL CTL BOOST GATE VBP VBPC VDD VSS
+XM    fold  IN    TAIL TAIL sg13_lv_pmos w=20u l=0.5u ng=2   $ weak inversion, small gate for the feedback factor
+XMN   fold  CTL   VSS  VSS  sg13_lv_nmos w=9u l=4u ng=3      $ 7.5 uA, density of the VBN replica
+XMC   OUT   GATE  fold VSS  sg13_lv_nmos w=3u l=0.5u         $ 3.75 uA, density of the first OTA
+XMA   BOOST fold  VSS  VSS  sg13_lv_nmos w=2u l=1u           $ booster, density of the first OTA's
+XMB   BOOST VBP   VDD  VDD  sg13_lv_pmos w=4u l=2u           $ quarter PMOS unit, 1.25 uA
+XCB   BOOST VSS   cap_cmim w=8.1u l=8.1u                  $ 100 fF sets the booster loop's unity gain below the fold pole
+XMPC  OUT   VBPC  src  src  sg13_lv_pmos w=6u l=0.5u         $ 3.75 uA, density of the first OTA, so VBPC fits
+XMP   src   VBP   VDD  VDD  sg13_lv_pmos w=12u l=2u ng=2     $ 0.75 PMOS unit, 3.75 uA
+.ends integrator2_half
+
+* --------------------------------------------------------------------------
 * OTA: the first OTA's topology at 7.5 uA tail, 17.5 uA in all
 * --------------------------------------------------------------------------
 .subckt integrator2_ota INP INN OUTP OUTN VCM P1 P1B P2 P2B RST VBP VBPC VBN VDD VSS
 
-* input pair
+* tail and halves, INP folds into OUTN
 XMT   tail VBP   VDD  VDD  sg13_lv_pmos w=24u l=2u ng=3    $ 1.5 PMOS units, 7.5 uA
-XM1   fn   INP   tail tail sg13_lv_pmos w=20u l=0.5u ng=2  $ weak inversion, small gate for the feedback factor
-XM2   fp   INN   tail tail sg13_lv_pmos w=20u l=0.5u ng=2  $ matches XM1
-
-* folding sinks, gate from the CMFB
-XMN1  fn   ctl   VSS  VSS  sg13_lv_nmos w=9u l=4u ng=3     $ 7.5 uA, density of the VBN replica
-XMN2  fp   ctl   VSS  VSS  sg13_lv_nmos w=9u l=4u ng=3     $ matches XMN1
-
-* cascodes and sources
-XMNC1 OUTN gn    fn   VSS  sg13_lv_nmos w=3u l=0.5u        $ 3.75 uA, density of the first OTA
-XMNC2 OUTP gp    fp   VSS  sg13_lv_nmos w=3u l=0.5u        $ matches XMNC1
-XMA1  gn   fn    VSS  VSS  sg13_lv_nmos w=4u l=1u          $ booster, density of the first OTA's
-XMA2  gp   fp    VSS  VSS  sg13_lv_nmos w=4u l=1u          $ matches XMA1
-XMB1  gn   VBP   VDD  VDD  sg13_lv_pmos w=4u l=2u          $ quarter PMOS unit, 1.25 uA
-XMB2  gp   VBP   VDD  VDD  sg13_lv_pmos w=4u l=2u          $ matches XMB1
-XMPC1 OUTN VBPC  sn   sn   sg13_lv_pmos w=6u l=0.5u        $ 3.75 uA, density of the first OTA, so VBPC fits
-XMPC2 OUTP VBPC  sp   sp   sg13_lv_pmos w=6u l=0.5u        $ matches XMPC1
-XMP1  sn   VBP   VDD  VDD  sg13_lv_pmos w=12u l=2u ng=2    $ 0.75 PMOS unit, 3.75 uA
-XMP2  sp   VBP   VDD  VDD  sg13_lv_pmos w=12u l=2u ng=2    $ matches XMP1
+XHN   OUTN INP tail ctl gn gn VBP VBPC VDD VSS integrator2_half
+XHP   OUTP INN tail ctl gp gp VBP VBPC VDD VSS integrator2_half
 
 * switched-capacitor CMFB, refreshed in P1
 XCC1  ctl  OUTP cap_cmim w=5.8u l=5.8u                     $ 50 fF sense
@@ -101,11 +101,22 @@ XA    vgn vgp OUTP OUTN VCM P1 P1B P2 P2B RST VBP VBPC VBN VDD VSS integrator2_o
 * local supply decoupling for the switch drivers
 XCD   VDD  VSS  cap_cmim w=18u l=18u                       $ 0.5 pF
 
-* wire estimate
+* bias decoupling, so that ota1's edges stay off ota2's bias lines
+XCBP  VBP  VDD  cap_cmim w=18u l=18u                       $ 0.5 pF
+XCBC  VBPC VDD  cap_cmim w=18u l=18u                       $ 0.5 pF
+XCBN  VBN  VSS  cap_cmim w=18u l=18u                       $ 0.5 pF
+
+* Wire estimate
+* A MIM's bottom plate (Metal5) sees about 12 aF/um2 to the substrate, the
+* series of the area capacitances from Metal5 down to the substrate, so
+* each 125 fF unit carries 1 fF there; each plate net gets 1 fF of wiring
+* a unit on top. Bottom plates are on botp, botn, FBP and FBN.
 C1 vgp  VSS 3f
 C2 vgn  VSS 3f
 C3 topp VSS 3f
 C4 topn VSS 3f
-C5 FBP  VSS 3f
-C6 FBN  VSS 3f
+C5 FBP  VSS 7f
+C6 FBN  VSS 7f
+C7 botp VSS 4f
+C8 botn VSS 4f
 .ends integrator2

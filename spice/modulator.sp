@@ -30,18 +30,16 @@ ADWAOUT [sel3_d sel2_d sel1_d sel0_d] [sel3 sel2 sel1 sel0] modulator_dwa_out
 .model modulator_dwa     d_cosim simulation="ivlng" sim_args=["$ROOT/build/dwa"] delay=1n
 .model modulator_dwa_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 
-* On-chip decoupling. The supply pin has 1 ohm in series: 10 pF holds the
-* clock-edge current spikes to millivolts and sets a 10 ps pin time constant
-* in place of the 1 ps of the bare device capacitance. Each reference feeds
-* the 1.88 pF DAC of the first integrator and the ladder through 20 ohm:
-* 10 pF keeps the DAC's charge step under a tenth of the reference while
-* the 20 ohm recharges it in 200 ns, inside p2.
-XCDD1 VDD   VSS cap_cmim w=58u l=58u                      $ 5 pF
-XCDD2 VDD   VSS cap_cmim w=58u l=58u                      $ 5 pF
-XCRP1 VREFP VSS cap_cmim w=58u l=58u                      $ 5 pF
-XCRP2 VREFP VSS cap_cmim w=58u l=58u                      $ 5 pF
-XCRN1 VREFN VSS cap_cmim w=58u l=58u                      $ 5 pF
-XCRN2 VREFN VSS cap_cmim w=58u l=58u                      $ 5 pF
+* On-chip decoupling
+* Sized from a droop budget of 5 mV at any instant and 10 uV from the
+* static value at the end of p2, for a reference path of 20 ohm from each
+* pin to its source and a supply pin of 1 ohm. The DAC charge of at most 1.1 pC a reference comes
+* over tens of nanoseconds behind the gate ramps of integrator1, so the
+* capacitors mainly take the nanosecond edges of the switch drivers and
+* comparators.
+XCDD  VDD   VSS cap_cmim w=36.5u l=36.5u                  $ 2 pF
+XCRP  VREFP VSS cap_cmim w=26u l=26u                      $ 1 pF
+XCRN  VREFN VSS cap_cmim w=26u l=26u                      $ 1 pF
 
 * wire estimate
 C1 x1p  VSS 10f

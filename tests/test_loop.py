@@ -17,54 +17,88 @@ C1, C2 = loop.coefficients(0.0, 0.0, K1, K2)
 PHASES = np.linspace(0, 2 * np.pi, 12, endpoint=False)
 
 
-def short_record(offset, phase, order=2):
-    # the sine bench: 40 warm-up codes, then one period of fs/512 in 512 codes
-    u = loop.sine(552, 552 / 512, D * 10 ** (-3 / 20), phase)
+def short_record(offset, phase, order=2, second=0.0):
+    # the sine bench: 16 warm-up codes, then one period of fs/512 in 512 codes
+    amplitude = D * 10 ** (-3 / 20)
+    u = loop.sine(528, 528 / 512, amplitude, phase)
+    u = u + second * amplitude * np.cos(2 * (2 * np.pi * np.arange(528) / 512 + phase))
     c1, c2 = (C1, C2) if order == 2 else (1.0 / K1, 0.0)
     _, v, _, _ = loop.simulate(u, K1, K2, c1, c2, reference=D, input_offset=offset, order=order)
-    return v[40:]
+    return v[16:]
 
 
 # --------------------------------------------------------------------------
-# Short-record SNDR estimate
+# Short-record function figure
 # --------------------------------------------------------------------------
 # Second-order records must read above 76 dB and first-order ones below
-# 70 dB, over a grid of offsets and start phases. Cases that miss are listed
-# with their figures in tests/cases/short_record_misses.csv and stay in the
-# grid: a new miss fails, a listed one is reported.
+# 70 dB, at 0, 0.3 and 1 mV of offset, over the twelve grid phases and 48
+# seeded ones. With an HD2 of -60 dBc a second-order record must read
+# below 61 dB. Cases that miss are listed with their figures in
+# tests/cases/short_record_misses.csv and stay in the grid: a new miss
+# fails, and so does a listed case that no longer misses.
 
 MISSES = pathlib.Path(__file__).parent / "cases" / "short_record_misses.csv"
 OFFSETS_MV = (0.0, 0.3, 1.0)
+GRID_PHASES = np.concatenate([PHASES, np.random.default_rng(17).uniform(0, 2 * np.pi, 48)])
+BARS = {"second": (76.0, True), "first": (70.0, False), "hd2": (61.0, False)}
 
 
 def short_record_cases():
-    for order, limit in ((2, 76.0), (1, 70.0)):
+    for case in ("second", "first"):
         for offset in OFFSETS_MV:
-            for step in range(len(PHASES)):
-                yield order, offset, step, limit
+            for index in range(len(GRID_PHASES)):
+                yield case, offset, index
+    for index in range(len(GRID_PHASES)):
+        yield "hd2", 0.0, index
+
+
+def reading(case, offset, index):
+    order = 1 if case == "first" else 2
+    second = 1e-3 if case == "hd2" else 0.0
+    return spectrum.short_sndr_db(short_record(offset * 1e-3, GRID_PHASES[index], order, second))
 
 
 def listed_misses():
     with open(MISSES) as handle:
         rows = csv.DictReader(row for row in handle if not row.startswith("#"))
-        return {(int(r["order"]), float(r["offset_mv"]), int(r["phase_step"])): float(r["reading_db"])
+        return {(r["case"], float(r["offset_mv"]), int(r["phase_index"])): float(r["reading_db"])
                 for r in rows}
 
 
-def test_short_record_grid():
+@pytest.fixture(scope="module")
+def grid():
+    return {case: reading(*case) for case in short_record_cases()}
+
+
+def test_short_record_spread(grid):
+    print("\nshort-record figure, dB over", len(GRID_PHASES), "phases")
+    for case in ("second", "first"):
+        for offset in OFFSETS_MV:
+            values = np.array([value for (kind, mv, _), value in grid.items() if kind == case and mv == offset])
+            print(f"{case:6s} {offset:3.1f} mV  mean {values.mean():5.1f}  sd {values.std():4.1f}  "
+                  f"min {values.min():5.1f}  max {values.max():5.1f}  at or above 70: {np.mean(values >= 70):.0%}")
+    values = np.array([value for (kind, _, _), value in grid.items() if kind == "hd2"])
+    print(f"hd2 -60 dBc  mean {values.mean():5.1f}  sd {values.std():4.1f}  max {values.max():5.1f}")
+
+    # the spread over phases and offsets on a second-order loop
+    second = np.array([value for (kind, _, _), value in grid.items() if kind == "second"])
+    assert second.std() < 4.0
+    assert 82 < np.mean(second) < 90
+
+
+def test_short_record_bars(grid):
     misses = {}
-    for order, offset, step, limit in short_record_cases():
-        reading = spectrum.short_sndr_db(short_record(offset * 1e-3, PHASES[step], order))
-        passed = reading > limit if order == 2 else reading < limit
-        if not passed:
-            misses[(order, offset, step)] = reading
+    for case, value in grid.items():
+        bar, above = BARS[case[0]]
+        if (value > bar) != above:
+            misses[case] = value
     listed = listed_misses()
-    for case, reading in sorted(misses.items()):
-        print(f"listed miss: order {case[0]}, {case[1]} mV, phase step {case[2]}: {reading:.1f} dB")
+    for case, value in sorted(misses.items()):
+        print(f"listed miss: {case[0]}, {case[1]} mV, phase {case[2]}: {value:.1f} dB")
     assert set(misses) == set(listed), "misses differ from the listed ones"
-    for case, reading in misses.items():
-        assert reading == pytest.approx(listed[case], abs=0.1)
-    assert len(misses) < len(list(short_record_cases())) / 4
+    for case, value in misses.items():
+        assert value == pytest.approx(listed[case], abs=0.1)
+    assert len(misses) < len(grid) / 10
 
 
 # --------------------------------------------------------------------------

@@ -1,11 +1,8 @@
 # ==========================================================================
 # test_rawfile.py  raw file reader and code extraction
 # ==========================================================================
-import os
-import pathlib
 import shutil
 import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -153,22 +150,31 @@ def test_record_longer_than_run_fails():
 
 
 # --------------------------------------------------------------------------
-# Probe CPU time
+# Complex plots
 # --------------------------------------------------------------------------
 
-def run_probe_post(tmp_path, text):
-    (tmp_path / "run.log").write_text(text)
-    script = pathlib.Path(__file__).resolve().parent.parent / "python" / "probe_post.py"
-    return subprocess.run([sys.executable, str(script)], env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
-                          capture_output=True, text=True)
+AC_DECK = """rc ac
+v1 in 0 dc 0 ac 1
+r1 in out 1k
+c1 out 0 1n
+.control
+set num_threads=1
+set filetype={kind}
+ac dec 10 1k 10meg
+write {path} v(out)
+.endc
+.end
+"""
 
 
-def test_probe_reads_last_analysis_time(tmp_path):
-    result = run_probe_post(tmp_path, "Total analysis time (seconds) = 3\nTotal analysis time (seconds) = 50\n")
-    assert result.returncode == 0
-    assert "cpu_s_per_cycle = 2.5" in result.stdout
-
-
-def test_probe_without_time_fails(tmp_path):
-    result = run_probe_post(tmp_path, "Total elapsed time (seconds) = 50\n")
-    assert result.returncode != 0
+@pytest.mark.parametrize("kind", ["binary", "ascii"])
+def test_reads_complex_ac_run(tmp_path, kind):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    path = tmp_path / "ac.raw"
+    (tmp_path / "ac.sp").write_text(AC_DECK.format(kind=kind, path=path))
+    subprocess.run(["ngspice", "-b", str(tmp_path / "ac.sp")], check=True, capture_output=True)
+    waves = rawfile.read(path)
+    frequency = np.real(waves["frequency"])
+    expected = 1 / (1 + 2j * np.pi * frequency * 1e-6)
+    assert np.allclose(waves["v(out)"], expected, rtol=1e-5)

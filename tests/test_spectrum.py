@@ -14,21 +14,47 @@ BAND = 10e3
 # Short record
 # --------------------------------------------------------------------------
 
-def two_tones(amplitude, second, second_bin=4, count=512):
+def two_tones(amplitude, second, second_bin=4, count=512, phase=0.3):
     n = np.arange(count)
-    return (amplitude * np.sin(2 * np.pi * n / count)
+    return (amplitude * np.sin(2 * np.pi * n / count + phase)
             + second * np.sin(2 * np.pi * second_bin * n / count))
 
 
-def test_short_record_reads_known_ratio():
-    # a sine tone at bin 1 leaves nothing in bin 0, so the ratio is exact
-    assert spectrum.short_sndr_db(two_tones(1.0, 1e-3)) == pytest.approx(60.0, abs=0.01)
-    assert spectrum.short_sndr_db(two_tones(1.0, 1e-4)) == pytest.approx(80.0, abs=0.01)
+# A tone at the band edge (bin 4) keeps bins 3 and 4 of its Hann spectrum,
+# 5/6 of its power, so it reads 0.79 dB above its ratio.
+EDGE = 10 * np.log10(6 / 5)
 
 
-@pytest.mark.parametrize("noise_bin", [3, 4])
+@pytest.mark.parametrize("phase", [0.0, 0.3, 1.9])
+def test_short_record_reads_known_ratio(phase):
+    # the second harmonic is fitted beside the tone, so its ratio is exact
+    assert spectrum.short_sndr_db(two_tones(1.0, 1e-3, 2, phase=phase)) == pytest.approx(60.0, abs=0.01)
+    assert spectrum.short_sndr_db(two_tones(1.0, 1e-4, 2, phase=phase)) == pytest.approx(80.0, abs=0.01)
+    assert spectrum.short_sndr_db(two_tones(2.0, 1e-3, 2, phase=phase)) == pytest.approx(66.02, abs=0.01)
+
+
+def test_short_record_counts_the_band_edge():
+    assert spectrum.short_sndr_db(two_tones(1.0, 1e-3, 4)) == pytest.approx(60.0 + EDGE, abs=0.01)
+
+
+@pytest.mark.parametrize("noise_bin", [2, 3, 4])
 def test_short_record_counts_each_noise_bin(noise_bin):
-    assert spectrum.short_sndr_db(two_tones(1.0, 1e-3, noise_bin)) == pytest.approx(60.0, abs=0.01)
+    assert spectrum.short_sndr_db(two_tones(1.0, 1e-3, noise_bin)) == pytest.approx(60.0, abs=0.8)
+
+
+def test_short_record_leaves_out_of_band_tone():
+    assert spectrum.short_sndr_db(two_tones(1.0, 1e-3, 6) + two_tones(0.0, 1e-5, 3)) > 95
+
+
+def test_short_record_white_noise_known_level():
+    # white noise of 1 mV rms leaves 6 of its 8 band degrees of freedom
+    # beside the fitted tone: 76.3 dB for a 1 V tone
+    rng = np.random.default_rng(11)
+    n = np.arange(512)
+    readings = [spectrum.short_sndr_db(np.sin(2 * np.pi * n / 512 + rng.uniform(0, 2 * np.pi))
+                                       + rng.normal(0, 1e-3, 512)) for _ in range(400)]
+    mean = -10 * np.log10(np.mean(10 ** (-np.array(readings) / 10)))
+    assert mean == pytest.approx(10 * np.log10(0.5 / (1e-6 * 6 / 512)), abs=0.5)
 
 
 def test_short_record_halved_band_fails():

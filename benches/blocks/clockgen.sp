@@ -47,11 +47,12 @@ meas tran p2_fall when v(p2)=$&half fall=4
 meas tran p1_rise when v(p1)=$&half rise=4
 meas tran p1d_fall when v(p1d)=$&half fall=3
 meas tran p2d_fall when v(p2d)=$&half fall=4
-meas tran p2dac_rise when v(p2dac)=$&half rise=3
-meas tran p2dac_fall when v(p2dac)=$&half fall=4
+meas tran p2dac_rise when v(p2dac)=$&half rise=1 td=1.9u
+meas tran p2dac_fall when v(p2dac)=$&half fall=1 td=1.9u
 meas tran latch_rise when v(latch)=$&half rise=3
-meas tran latch_fall when v(latch)=$&half fall=3
+meas tran latch_fall when v(latch)=$&half fall=4
 meas tran supply_current avg i(vsup) from=1.5625u to=3.125u
+meas tran p2dac_reset_max max v(p2dac) from=0.1u to=0.99u
 let gap_after_p1 = p2_rise - p1_fall
 let gap_after_p2 = p1_rise - p2_fall
 let nonoverlap_ns = 0.5e9 * (gap_after_p1 + gap_after_p2 - abs(gap_after_p1 - gap_after_p2))
@@ -63,6 +64,7 @@ let p2dac_fall_ns = 1e9 * (p2dac_fall - p2_fall)
 let latch_delay_ns = 1e9 * (latch_rise - p1_fall)
 let latch_width_ns = 1e9 * (latch_fall - latch_rise)
 let power_uw = -1e6 * supply_current * vddc
-print nonoverlap_ns p1d_gap_ns p1d_delay_ns p2d_delay_ns p2dac_delay_ns p2dac_fall_ns latch_delay_ns latch_width_ns power_uw
+let p2dac_reset_mv = 1e3 * p2dac_reset_max
+print nonoverlap_ns p1d_gap_ns p1d_delay_ns p2d_delay_ns p2dac_delay_ns p2dac_fall_ns latch_delay_ns latch_width_ns power_uw p2dac_reset_mv
 .endc
 .end

@@ -28,9 +28,12 @@ VVCM vcm_source 0 0.6
 RVCM vcm_source vcm 20
 
 * Phases as the clock generator makes them, through 50 ohm
-VP2 p2_source 0 pulse(0 {vdd} {p1_fall+7n} 0.3n 0.3n {period-p1_fall-6.4n} {period})
+* P2 is high at the start, so that the operating point finds the adder
+* plates reset. With both phases low at the start the summing nodes were
+* held by gmin alone, and operating points with mismatch failed at ss_cold.
+VP2 p2_source 0 pulse({vdd} 0 0.6n 0.3n 0.3n {p1_fall+5.8n} {period})
 RP2 p2_source p2 50
-VP2B p2b_source 0 pulse({vdd} 0 {p1_fall+7n} 0.3n 0.3n {period-p1_fall-6.4n} {period})
+VP2B p2b_source 0 pulse(0 {vdd} 0.6n 0.3n 0.3n {p1_fall+5.8n} {period})
 RP2B p2b_source p2b 50
 VLATCH latch_source 0 pulse(0 {vdd} {p1_fall+0.5n} 0.3n 0.3n 22n {period})
 RLATCH latch_source latch 50
