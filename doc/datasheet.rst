@@ -83,20 +83,23 @@ The blocks are listed below. Each is one hand-written SPICE subcircuit in
 ===========  ===============================================================
 Cell         Contents
 ===========  ===============================================================
-integrator1  ota1 (PMOS-input folded cascode with boosted NMOS cascodes and
-             switched-capacitor CMFB), two bootstrap circuits, four DAC
-             units of 470 fF a side, Ci1 of seven units, reference
-             selection, differential reset
-integrator2  ota2 (the same topology at 17.5 uA), Cs2 = Ci2 = 0.25 pF
+integrator1  ota1 (PMOS-input folded cascode at 40 uA of tail, boosted NMOS
+             cascodes, switched-capacitor CMFB), two bootstrap circuits,
+             four DAC units of 470 fF a side with gate ramps on their
+             reference switches, Ci1 of seven units, 1 pF across the
+             outputs, bias decoupling, differential reset; drawn
+             (``make layout``, ``doc/integrator1_layout.png``)
+integrator2  ota2 (the same topology at 17.5 uA), Cs2 = Ci2 = 0.25 pF,
+             bias decoupling
 adder        Cf0 : Cf1 : Cf2 = 4 : 14 : 7 units of 50 fF a side,
              bootstrapped input switches, reset to VCM
-ladder       rppd string of 29 equal units (13, 3, 13) with four
+ladder       rppd string of 29 unit lengths (13, 3 units, 13) with four
              decoupled taps at VCM +- aD/8 and +- 3aD/8
 comparator   double-tail latch with a signal pair and a threshold pair,
-             output latch
+             output latch; the four share one set of clock buffers
 clockgen     non-overlap latch, delay stages, drivers, reset buffers
 bias         mirrors from IBIAS to the tails, sources and cascodes
-flash        parent: ladder and four comparators
+flash        parent: ladder, four comparators and their clock buffers
 modulator    parent: all blocks and the DWA
 ===========  ===============================================================
 
@@ -160,8 +163,10 @@ NMOS cascodes are boosted by one transistor each.
 
 ``make datasheet`` writes the figures of a finished sign-off run to
 ``doc/results.rst``. The committed copy comes from the CI run of commit
-511186b on 2026-12-23, on the schematic netlists, and the README gives the
-same figures with the limits. ``doc/spectrum.png`` (``make spectrum``)
-shows the output spectrum of the typical-corner ``make sim`` run, and
-``doc/waves.png`` (``make sim``) the clock phases, common modes,
-integrator outputs and codes of the same run.
+ce4655c on 2026-12-24, with integrator1 extracted and the other blocks on
+their schematics, and the README gives the same figures with the limits.
+That run ended with six ngspice runs stopped (design notes, section 4.9).
+``doc/spectrum.png`` (``make spectrum``) shows the output spectrum of the
+typical-corner ``make sim`` run on commit 511186b, before the changes of
+the corners and layout work, and ``doc/waves.png`` (``make sim``) the
+clock phases, common modes, integrator outputs and codes of the same run.

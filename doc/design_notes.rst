@@ -533,6 +533,38 @@ The sine bench now warms up for 16 cycles in place of 40, since the
 startup bench reads 9 to 15 cycles to settle over the corners, and the dc
 bench keeps its 16 and its 128-code window.
 
+4.9 Stops at the default tolerance in the CI run of ce4655c
+--------------------------------------------------------------------------
+
+The CI run of commit ce4655c (integrator1 extracted, the leaner clock
+generator of section 4.5, the shared comparator buffers and the
+single-rppd ladder) lost six runs to 'timestep too small' at the default
+tolerances, each with a step of 6.25e-21 s or less:
+
+=================  ========  ==================================================
+Run                Stopped   Where
+=================  ========  ==================================================
+sine, ss_hot       36.85 us  26.6 ns after the CLK rise of cycle 47, every
+                             ladder rppd past vmax in the failing step
+dc, tt             7.13 us   0.44 ns after the CLK rise of cycle 9
+dc, sample 3       26.68 us  16.9 ns after a CLK rise
+dc, sample 4       70.03 us  in cycle 89
+startup, ff_hot    24.33 us  in cycle 31
+loop1, ss_hot      5 ps      'trouble with node vdd', at the start of the
+                             clocked run
+=================  ========  ==================================================
+
+The first landing's CI ran all its runs at these tolerances without a
+stop. loop1 holds no clock generator and no flash, only integrator1 and
+the bias cell, and it ran at every locked corner and every crossing on
+the schematic (section 10.1), so the extracted integrator1 netlist, with
+its 1,300 parasitic capacitors, is the first suspect. A sine run at ss_hot
+on the first landing's clock generator, comparator, flash and ladder with
+the new integrators (schematic) and decoupling ran all 552 cycles, and
+the 20- to 146-cycle runs of sections 4.7 and 4.8, on the new clock
+generator with the integrator1 schematic, ran clean too. The cause is not
+found, and the circuit is not changed after that CI run.
+
 5 Quantizer
 ==========================================================================
 
@@ -624,11 +656,19 @@ size``, 433 mV), with ``int1_settle`` beside it:
    in each cascode branch): -0.12, 237 ns.
 4. As 3 without the ramps: -0.37, 172 ns.
 
-Attempt 3 is taken. The settle bench then read 237, 273, 283 and 223 ns
-at tt, ss_cold, ss_hot and ff_hot, and the loop1 bench a phase margin of
-89 to 94 degrees. ota1 draws about 48 uW more. The sine bench prints the
-sampled state (``int1_state_pct``) beside the continuous peak that
-``int1_swing`` holds.
+Attempt 3 is taken. On the schematic the settle bench then read 237,
+273, 283 and 223 ns at tt, ss_cold, ss_hot and ff_hot, and the loop1
+bench a phase margin of 89 to 94 degrees. ota1 draws about 48 uW more.
+The sine bench prints the sampled state (``int1_state_pct``) beside the
+continuous peak that ``int1_swing`` holds.
+
+Sine runs outside CI on a working copy with these integrators (schematic)
+and the first landing's clock generator, comparator, flash and ladder read
+an x1 peak of 32.1, 34.2, 30.3 and 36.2 % at tt, ss_cold, ss_hot and
+ff_hot, with the sampled state at 29.0, 33.1, 28.4 and 32.0 %. The CI run
+of commit ce4655c, with integrator1 extracted, read 35.9, 37.0 and 30.5 %
+at tt, ss_cold and ff_hot (state 33.2, 35.9 and 29.3 %); its ss_hot run
+stopped (section 4.9).
 
 
 7 Supplies, references and wire estimates

@@ -181,7 +181,9 @@ test or run that is to cover each one; the rows they touch are in
        ss_cold in place of 9.21 s. Every looser time-step setting still
        stopped some run at the slow delay stages of the clock generator,
        so the harness keeps the default (design notes, sections 4.4 to
-       4.8). Open in ``signoff/pending`` as ``probe_cpu``.
+       4.8). The CI run of ce4655c still lost six runs to 'timestep too
+       small' at the default (section 4.9). Open in ``signoff/pending``
+       as ``probe_cpu`` and under the rows those runs feed.
      - ``make probe`` at ss_cold; ``make accuracy``; the CPU table of a
        finished CI run in the README.
    * - R15
@@ -193,7 +195,8 @@ test or run that is to cover each one; the rows they touch are in
        excursion fell from -1.0 to -0.12 of the step (design notes,
        section 6.1).
      - ``sine`` at every corner: ``int1_swing`` with ``int1_state_pct``
-       printed beside it; ``settle``.
+       printed beside it (30.5 % to 37.0 % in the CI run of ce4655c, whose
+       ss_hot run stopped; design notes, section 6.1); ``settle``.
    * - R16
      - The one-transistor cascode boosters saturate on large DAC edges, and
        their own loops are not shown stable.

@@ -9,8 +9,9 @@ carries a published 0.18 um design (Porrazzo et al., "Power optimization of
 high-resolution low-bandwidth SC delta-sigma modulators") to this process;
 `doc/datasheet.rst` states each change.
 
-This is a first cut: every block is on transistors and the loop converts at
-the typical corner, but nothing is drawn yet and several rows of the
+Every block is on transistors and the first integrator is drawn: its
+layout passes DRC and LVS, and the whole-modulator benches run its
+extracted netlist. The model, the DWA's flow and several rows of the
 specification are still open (`signoff/pending`).
 
 ## Block diagram
@@ -42,73 +43,87 @@ and the host captures it on the CLK rise.
 ## Results
 
 The figures below come from one finished CI run (`.ci/run` on a clean
-clone of commit 511186b with an empty HOME, so `make check` and
-`signoff run signoff/modulator.toml`), on 2026-12-23. Every figure is from
-the schematic netlists of the transistor circuit; none comes from the
-model, which is not built, or from a layout. The run ended
-`SIGNOFF OPEN`: the spec check passed 17 of its 26 items, every failing
-item is listed in `signoff/pending`, and both planted faults were caught.
-`doc/results.rst` holds the same figures, written by `make datasheet` from
-that run.
+clone of commit ce4655c with an empty HOME, so `make check` and
+`signoff run` on both configurations), on 2026-12-24. It took 96 minutes
+of wall time. `signoff/integrator1.toml` ended `SIGNOFF PASS`: no DRC
+error, an LVS match (145 devices, 28 ports), capacitance-only extraction
+(2,276 fF of wiring, 68,817 um^2) and the planted missing via caught by
+LVS. `signoff/modulator.toml` ended `SIGNOFF FAIL`: six of its ngspice
+runs stopped with 'timestep too small' at the default tolerances (design
+notes, section 4.9), so ten rows have no value at one corner or sample.
+Both of its planted faults were caught. The rows that failed are now in
+`signoff/pending`; CI was not run again after that.
+
+Every bench that instantiates integrator1 (settle, loop1 and the whole
+modulator) ran its extracted netlist; the other blocks are schematics
+with estimated wire loads. The booster and ota1 benches use subcircuits of
+the integrator files and so stay on the schematic. `doc/results.rst` holds
+the same figures, written by `python/datasheet.py` from that run.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | |
 |---|---|---|---|---|---|---|
-| function_tt, function (sine, short-record SNDR of 512 codes) | >= 70 dB | 100.2 | 83.1 | 81.2 | 91.0 | met |
-| power (sine) | <= 400 uW | 100.6 | | | | met |
-| int1_swing (sine, x1 peak) | <= 50 % | 77.0 | 59.7 | 67.9 | 77.6 | missed, pending |
-| int2_swing (sine, x2 peak) | <= 50 % | 25.2 | 26.5 | 22.1 | 25.0 | met |
-| t_setup, t_hold (sine, T to the CLK rise, project rows) | >= 300 ns | 387.5, 392.9 | 386.2, 393.7 | 385.3, 394.2 | 388.0, 392.7 | met |
-| dc_error (dc, 128 codes at half scale) | <= 1 % | 0.030 | 0.421 | 0.021 | 0.012 | met |
-| dc_error_mismatch (dc, 5 samples at tt) | <= 1 % | 0.016 to 0.361 | | | | met |
-| startup (cycles to settled common modes) | <= 32 | 12 | 10 | 13 | 15 | met |
-| ota1_pm (loop1) | >= 60 deg | 90.2 | 98.4 | 94.9 | 87.3 | met |
-| ota1_cm_overshoot (loop1) | <= 10 % | 0.63 | 0.62 | 0.55 | 0.48 | met |
-| ota2_pm (loop2) | >= 60 deg | 94.2 | 117.4 | 101.5 | 88.8 | met |
-| ota2_cm_overshoot (loop2) | <= 10 % | 0.50 | 0.47 | 0.45 | 0.44 | met |
-| int1_settle (settle, 0.1 %) | <= 330 ns | 158 | 173 | 200 | 152 | met |
-| boot_voltage (boot, project row) | <= 1.6 V | | | | 2.09 | missed, pending |
-| comparator_offset (comparator, sigma of 10 samples, project row) | <= 1 aD/32 | 1.49 | | | | missed, pending |
+| function_tt, function (sine, short-record function figure) | >= 70 dB | 85.5 | 81.3 | stopped | 85.5 | pending |
+| power (sine) | <= 400 uW | 149.9 | | | | met |
+| int1_swing (sine, x1 continuous peak) | <= 50 % | 35.9 | 37.0 | stopped | 30.5 | pending |
+| x1 state at the CLK rises (sine, no row) | | 33.2 | 35.9 | stopped | 29.3 | |
+| int2_swing (sine, x2 peak) | <= 50 % | 27.1 | 32.4 | stopped | 27.7 | pending |
+| t_setup, t_hold (sine, project rows) | >= 300 ns | 387.5, 392.9 | 386.4, 393.7 | stopped | 387.8, 392.7 | pending |
+| dc_error (dc, 128 codes at half scale) | <= 1 % | stopped | 0.058 | 0.034 | 0.001 | pending |
+| dc_error_mismatch (dc, 5 samples at tt) | <= 1 % | 0.426, 0.429, stopped, stopped, 0.039 | | | | pending |
+| startup (cycles to settled common modes) | <= 32 | 13 | 11 | 14 | stopped | pending |
+| x1 at the reset release (startup, no row) | | 0.0 mV | 0.0015 mV | -0.0003 mV | -0.0002 mV | |
+| ota1_pm (loop1, extracted) | >= 60 deg | 89.4 | 93.3 | stopped | 87.7 | pending |
+| ota1_cm_overshoot (loop1, extracted) | <= 10 % | 0.46 | 0.50 | stopped | 0.34 | pending |
+| ota2_pm (loop2) | >= 60 deg | 92.1 | 113.0 | 99.1 | 86.7 | met |
+| ota2_cm_overshoot (loop2) | <= 10 % | 0.50 | 0.46 | 0.45 | 0.45 | met |
+| int1_settle (settle, 0.1 %, extracted; both configurations) | <= 330 ns | 261.7 | 273.9 | 310.4 | 248.5 | met |
+| ota1_booster_pm, ota2_booster_pm (booster, project rows) | >= 60 deg | 85.1, 87.5 | 84.9, 87.4 | 86.5, 88.5 | 85.7, 87.4 | met |
+| boot_oxide_voltage (boot, project row) | <= 1.6 V | | | | 1.386 | met |
+| boot_junction_voltage (boot, project row) | <= 6 V | | | | 1.967 | met |
+| comparator_offset (comparator, sigma of 10 samples, project row) | <= 1 aD/32 | 1.29 | | | | missed, pending |
 | dwa_failures, dwa_checked, dwa_reset (dwa) | 0, >= 10000, 0 | 0, 12000, 0 | | | | met |
 | sndr, sfdr, model_agreement (model) | | | | | | not built, pending |
 | flow_violations, flow_setup, flow_hold (flow) | | | | | | not built, pending |
 
-The function figure has only two noise bins, so it checks that the loop
-converts and is not an SNDR. The 100.2 dB at tt is far above the
-long-record quantization limit (88.4 dB in the behavioural run of
-`make size`) and is taken as a high reading of that spread. The
-specification's SNDR rows are judged on the model.
+The function figure is a short-record function figure: it checks that the
+loop converts, with a spread of about 3 dB on an ideal loop, and is not an
+SNDR (design notes, section 8.1). The specification's SNDR rows are
+judged on the model.
 
-The same run noted that the operating points of the sine, dc, startup and
-comparator benches converged only through ngspice's transient fallback.
-`make sim CORNER=ss VDD=1.08 TEMP=-40` was run on the same commit beside
-it and gave the same ss_cold figures as the CI run (83.06 dB, x1 at
-59.7 %); it exits non-zero because `int1_swing` misses there, after
-writing its waveforms.
+The sine bench was also run at each corner outside CI on a working copy
+that had the new integrators (schematic) and decoupling but the first
+landing's clock generator, comparator, flash and ladder. Those runs went
+through all 552 cycles and read an x1 peak of 32.1, 34.2, 30.3 and 36.2 %
+at tt, ss_cold, ss_hot and ff_hot (design notes, section 6.1).
 
 CPU time of each ngspice run in the same CI run, in seconds as ngspice
-reports it, is listed below. Eight runs shared eight cores, with the
-`make sim` run above as a ninth. The whole CI run took 108 minutes of wall
-time and 9.4 CPU hours, against the 45 minutes aimed at; `make probe` read
-8.99 s a cycle at ss_cold against the 3.5 s working limit, and the miss is
-listed in `signoff/pending` as `probe_cpu`.
+reports it, is listed below. Eight runs shared eight cores, with up to
+three sine runs of the working copy above beside them for most of the run. `make probe`
+read 6.39 s a cycle at ss_cold against the 3.5 s working limit
+(`probe_cpu` in `signoff/pending`).
 
 | Bench | tt | ss_cold | ss_hot | ff_hot | Samples at tt |
 |---|---|---|---|---|---|
-| sine (40 + 512 cycles) | 4704 | 6443 | 4413 | 5660 | |
-| dc (16 + 128 cycles) | 1361 | 2969 | 1297 | 1681 | 1163 to 1207 each |
-| startup (48 cycles) | 358 | 445 | 368 | 481 | |
-| loop1 | 52 | 55 | 50 | 50 | |
-| loop2 | 22 | 20 | 18 | 22 | |
-| settle | 21 | 23 | 28 | 25 | |
-| boot | | | | 29 | |
-| comparator | | | | | 51 to 78 each |
+| sine (16 + 512 cycles) | 5068 | 5026 | 524, stopped | 5141 | |
+| dc (16 + 128 cycles) | 101, stopped | 1634 | 1610 | 1701 | 1657, 1608, 383 and 936 stopped, 1517 |
+| startup (48 cycles) | 467 | 459 | 423 | 278, stopped | |
+| loop1 | 120 | 129 | 104, stopped | 110 | |
+| loop2 | 20 | 22 | 23 | 20 | |
+| boot | | | | 83 | |
+| comparator | | | | | 51 to 68 each |
+
+The block benches were also run once outside CI at nine crossings of
+process, supply, temperature and passives (`make crossings`, design
+notes, section 10.1). Two cases there are open and listed in
+`signoff/pending`.
 
 ## Setting up
 
-The project needs ngspice, Icarus Verilog, Verilator, Python 3 with numpy,
-scipy, pytest and matplotlib, the IHP SG13G2 kit under `PDK_ROOT`, and the
-sign-off command `signoff`. `.ci/run` installs all of them but `signoff` and
-the kit.
+The project needs ngspice, Icarus Verilog, Verilator, KLayout, Magic,
+netgen, Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2
+kit under `PDK_ROOT`, and the sign-off command `signoff`. `.ci/run`
+installs all of them but `signoff` and the kit, the Python packages into a
+virtual environment under `build/venv`.
 
 ```
 make sim      # the whole modulator at the typical corner, waves in build/sim
@@ -117,13 +132,17 @@ make check    # builds the DWA, sizes the loop, runs pytest and signoff run
 
 `make sim CORNER=ss VDD=1.08 TEMP=-40` runs the slow corner instead.
 `make size` prints the loop sizing beside the published design's figures,
-`make probe` times a 20-cycle run at ss_cold, `make spectrum` and
-`make datasheet` make `doc/spectrum.png` and `doc/results.rst` from the
-last runs.
+`make layout` draws integrator1 into `build/layout/integrator1.gds` and
+`doc/integrator1_layout.png`, `make probe` times a 20-cycle run at
+ss_cold, `make accuracy` compares the harness's time-step control with a
+tighter one, `make crossings` runs the block benches at the corners of
+`benches/crossings.toml`, and `make spectrum` and `make datasheet` make
+`doc/spectrum.png` and `doc/results.rst` from the last runs.
 
 `signoff` is the project's sign-off: `make check` calls
-`signoff run signoff/modulator.toml`, and the last line it prints is the
-verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
+`signoff run` on `signoff/integrator1.toml` (the drawn block) and
+`signoff/modulator.toml` (the whole modulator), and the last line each
+prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 failed is listed in `signoff/pending`, which CI prints on every run.
 
 ## Layout of the repository
@@ -131,9 +150,10 @@ failed is listed in `signoff/pending`, which CI prints on every run.
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block |
+| `layout/` | the klayout.db script that draws integrator1, and its plot |
 | `rtl/`, `tb/` | the DWA in SystemVerilog, its testbench and reset test |
 | `benches/` | ngspice decks of the sign-off rows, `blocks/` for block benches |
-| `python/` | sizing, behavioural loop, spectrum and SNDR code, bench scripts |
+| `python/` | sizing, behavioural loop, spectrum code, bench scripts |
 | `tests/` | pytest cases and the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design notes, design review, results and plots |
