@@ -71,7 +71,7 @@ the same figures, written by `python/datasheet.py` from that run.
 | dc_error (dc, 128 codes at half scale) | <= 1 % | stopped | 0.058 | 0.034 | 0.001 | pending |
 | dc_error_mismatch (dc, 5 samples at tt) | <= 1 % | 0.426, 0.429, stopped, stopped, 0.039 | | | | pending |
 | startup (cycles to settled common modes) | <= 32 | 13 | 11 | 14 | stopped | pending |
-| x1 at the reset release (startup, no row) | | 0.0 mV | 0.0015 mV | -0.0003 mV | -0.0002 mV | |
+| x1 at the reset release (startup, no row) | | -0.0002 mV | 0.0015 mV | -0.0003 mV | 0.0 mV | |
 | ota1_pm (loop1, extracted) | >= 60 deg | 89.4 | 93.3 | stopped | 87.7 | pending |
 | ota1_cm_overshoot (loop1, extracted) | <= 10 % | 0.46 | 0.50 | stopped | 0.34 | pending |
 | ota2_pm (loop2) | >= 60 deg | 92.1 | 113.0 | 99.1 | 86.7 | met |
