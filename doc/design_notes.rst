@@ -562,8 +562,13 @@ its 1,300 parasitic capacitors, is the first suspect. A sine run at ss_hot
 on the first landing's clock generator, comparator, flash and ladder with
 the new integrators (schematic) and decoupling ran all 552 cycles, and
 the 20- to 146-cycle runs of sections 4.7 and 4.8, on the new clock
-generator with the integrator1 schematic, ran clean too. The cause is not
-found, and the circuit is not changed after that CI run.
+generator with the integrator1 schematic, ran clean too. After the CI
+run the dc deck at tt was cut to 10 us on a copy of that commit and run
+twice through ``signoff sim``: on the extracted integrator1 it stopped at
+7.13169 us exactly as in CI, and with ``--schematic`` it ran the whole
+10 us. The stop comes with the extracted netlist, which has no
+capacitor-only node; which of its elements sets it off is not found, and
+the circuit is not changed after that CI run.
 
 5 Quantizer
 ==========================================================================
