@@ -568,7 +568,13 @@ twice through ``signoff sim``: on the extracted integrator1 it stopped at
 7.13169 us exactly as in CI, and with ``--schematic`` it ran the whole
 10 us. The stop comes with the extracted netlist, which has no
 capacitor-only node; which of its elements sets it off is not found, and
-the circuit is not changed after that CI run.
+the circuit is not changed after that CI run. A third diagnostic run of
+the cut dc deck with ``rshunt=1e12`` added to the configuration's
+simulator options went through the whole 10 us on the extracted netlist
+(103 s), while loop1 at ss_hot, whose block harness already sets that
+option, still stopped at the start of its common-mode step. The option is
+not adopted: one run passing a stop is no accuracy run and no proof that
+the other stops go.
 
 5 Quantizer
 ==========================================================================
