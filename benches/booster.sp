@@ -68,43 +68,20 @@ alter @vprobe2[acmag] = 0
 alter @iprobe1[acmag] = 1
 alter @iprobe2[acmag] = 1
 ac dec 40 10k 10g
-let loop1 = -1/(1 - 1/(2*({$first}.ifirst1*v(boost1) - {$first}.vfirst1*i(vprobe1)) + {$first}.vfirst1 + i(vprobe1)))
-let loop2 = -1/(1 - 1/(2*({$first}.ifirst2*v(boost2) - {$first}.vfirst2*i(vprobe2)) + {$first}.vfirst2 + i(vprobe2)))
-let loop1_db = db(loop1)
-let loop2_db = db(loop2)
-let loop1_deg = 180/pi*cph(loop1)
-let loop2_deg = 180/pi*cph(loop2)
-let gain1_db = loop1_db[0]
-let gain2_db = loop2_db[0]
-meas ac ugf1_hz when loop1_db=0 fall=1
-meas ac phase1 find loop1_deg when loop1_db=0 fall=1
-meas ac ugf2_hz when loop2_db=0 fall=1
-meas ac phase2 find loop2_deg when loop2_db=0 fall=1
+let vsecond1 = v(boost1)
+let isecond1 = i(vprobe1)
+let vsecond2 = v(boost2)
+let isecond2 = i(vprobe2)
 
-* Phase is continuous from 10 kHz, where the loop is at 180 degrees of
-* inversion, so a margin outside 0 to 180 degrees is a wrong loop, not a
-* wrap.
-let ota1_booster_pm_deg = 180 + phase1
-let ota2_booster_pm_deg = 180 + phase2
-if ota1_booster_pm_deg < 0 or ota1_booster_pm_deg > 180
-  echo "error: ota1 booster margin $&ota1_booster_pm_deg deg is outside 0 to 180"
-  quit 1
-end
-if ota2_booster_pm_deg < 0 or ota2_booster_pm_deg > 180
-  echo "error: ota2 booster margin $&ota2_booster_pm_deg deg is outside 0 to 180"
-  quit 1
-end
-let ota1_booster_ugf_mhz = ugf1_hz/1e6
-let ota2_booster_ugf_mhz = ugf2_hz/1e6
+* both runs to booster_post.py, which forms each loop gain and its margin
+let vfirst1 = {$first}.vfirst1
+let ifirst1 = {$first}.ifirst1
+let vfirst2 = {$first}.vfirst2
+let ifirst2 = {$first}.ifirst2
+write booster_ac.raw vfirst1 ifirst1 vsecond1 isecond1 vfirst2 ifirst2 vsecond2 isecond2
 
-echo "ota1_booster_pm_deg = $&ota1_booster_pm_deg"
-echo "ota1_booster_ugf_mhz = $&ota1_booster_ugf_mhz"
-echo "ota1_booster_gain_db = $&gain1_db"
 echo "ota1_fold_v = $fold1_v"
 echo "ota1_boost_v = $boost1_v"
-echo "ota2_booster_pm_deg = $&ota2_booster_pm_deg"
-echo "ota2_booster_ugf_mhz = $&ota2_booster_ugf_mhz"
-echo "ota2_booster_gain_db = $&gain2_db"
 echo "ota2_fold_v = $fold2_v"
 echo "ota2_boost_v = $boost2_v"
 rusage time

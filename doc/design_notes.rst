@@ -193,6 +193,8 @@ R16). The ``booster`` bench opens each loop with a Tian probe between the
 booster output and the cascode gate, on one half of each OTA at its
 integrating-phase operating point. The halves are subcircuits of the
 integrator files with the two nodes as separate ports, joined by the OTA.
+The bench writes both probe runs, and ``booster_post.py`` forms each loop
+gain and its margin with the code of the loop benches (section 8.2).
 The first run at tt read 49.4 degrees for ota1 and 38.1 degrees for ota2,
 at unity-gain frequencies of 212 MHz and 272 MHz, above the pole of the
 fold node with its large input and sink devices. A 100 fF MIM capacitor

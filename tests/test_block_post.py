@@ -62,14 +62,18 @@ def exact_margin(gain, poles=(POLE1, POLE2)):
     return unity, 180 - sum(np.degrees(np.arctan(unity / p)) for p in poles)
 
 
-def loop_run(folder, gm2="1m", inverted=False):
+def run_two_pole(folder, template, name, gm2, second):
+    """Runs a two-pole deck template in ngspice, writing NAME_ac.raw in folder."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    second = "out 0" if inverted else "0 out"
-    deck = DECK.format(c1=1 / (2 * np.pi * 100e3 * POLE1), c2=1 / (2 * np.pi * 10e3 * POLE2),
-                       gm2=gm2, second=second, path=folder / "loop_ac.raw")
-    (folder / "loop.sp").write_text(deck)
-    subprocess.run(["ngspice", "-b", str(folder / "loop.sp")], check=True, capture_output=True)
+    deck = template.format(c1=1 / (2 * np.pi * 100e3 * POLE1), c2=1 / (2 * np.pi * 10e3 * POLE2),
+                           gm2=gm2, second=second, path=folder / f"{name}_ac.raw")
+    (folder / f"{name}.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", str(folder / f"{name}.sp")], check=True, capture_output=True)
+
+
+def loop_run(folder, gm2="1m", inverted=False):
+    run_two_pole(folder, DECK, "loop", gm2, "out 0" if inverted else "0 out")
     time = np.linspace(0, 1.6e-6, 3201)
     postrun.write(folder, "loop_cm.raw", {"time": time, "cm": step_response(time, 0.03, 0.1)})
     return postrun.run_post("loop_post.py", folder)
@@ -99,26 +103,85 @@ def test_positive_feedback_fails(tmp_path):
     assert "pm_deg" not in result.stdout
 
 
-def test_phase_past_minus_180_fails():
+BOOSTER_DECK = """two two-pole loops
+G11 a1 0 fb1 0 1m
+R11 a1 0 100k
+C11 a1 0 {c1}
+G21 0 out1 a1 0 1m
+R21 out1 0 10k
+C21 out1 0 {c2}
+Vprobe1 out1 fb1 dc 0 ac 0
+Iprobe1 0 out1 dc 0 ac 0
+G12 a2 0 fb2 0 1m
+R12 a2 0 100k
+C12 a2 0 {c1}
+G22 {second} a2 0 {gm2}
+R22 out2 0 10k
+C22 out2 0 {c2}
+Vprobe2 out2 fb2 dc 0 ac 0
+Iprobe2 0 out2 dc 0 ac 0
+.control
+set num_threads=1
+alter @vprobe1[acmag] = 1
+alter @vprobe2[acmag] = 1
+ac dec 40 100 1g
+set first = $curplot
+let vfirst1 = v(out1)
+let ifirst1 = i(vprobe1)
+let vfirst2 = v(out2)
+let ifirst2 = i(vprobe2)
+alter @vprobe1[acmag] = 0
+alter @vprobe2[acmag] = 0
+alter @iprobe1[acmag] = 1
+alter @iprobe2[acmag] = 1
+ac dec 40 100 1g
+let vsecond1 = v(out1)
+let isecond1 = i(vprobe1)
+let vsecond2 = v(out2)
+let isecond2 = i(vprobe2)
+let vfirst1 = {{$first}}.vfirst1
+let ifirst1 = {{$first}}.ifirst1
+let vfirst2 = {{$first}}.vfirst2
+let ifirst2 = {{$first}}.ifirst2
+write {path} vfirst1 ifirst1 vsecond1 isecond1 vfirst2 ifirst2 vsecond2 isecond2
+.endc
+.end
+"""
+
+
+def booster_run(folder, gm2="2m", inverted=False):
+    """Two two-pole loops as the booster bench writes them; the second is varied."""
+    run_two_pole(folder, BOOSTER_DECK, "booster", gm2, "out2 0" if inverted else "0 out2")
+    return postrun.run_post("booster_post.py", folder)
+
+
+def test_booster_margins_known_answer(tmp_path):
+    # the second loop has twice the gain, so less margin
+    found = postrun.figures(booster_run(tmp_path))
+    assert found["ota1_booster_pm_deg"] == pytest.approx(exact_margin(1000.0)[1], abs=0.2)
+    assert found["ota2_booster_pm_deg"] == pytest.approx(exact_margin(2000.0)[1], abs=0.2)
+    assert found["ota2_booster_ugf_mhz"] == pytest.approx(exact_margin(2000.0)[0] / 1e6, rel=2e-3)
+
+
+def test_booster_positive_feedback_fails(tmp_path):
+    result = booster_run(tmp_path, inverted=True)
+    assert result.returncode != 0
+    assert "ota2_booster_pm_deg" not in result.stdout
+
+
+@pytest.mark.parametrize("poles, gain, exact", [
     # three poles put the phase at unity gain at -207 deg, which a margin
     # taken modulo 360 would read as 333 deg
-    poles = (1e3, 5e5, 5e5)
-    frequency = np.logspace(2, 9, 281)
-    value = two_pole(frequency, 3000.0, poles)
-    unity, margin = exact_margin(3000.0, poles)
-    assert margin == pytest.approx(-27, abs=1)
-    with pytest.raises(loop_post.LoopError):
-        loop_post.phase_margin(frequency, value)
-
-
-def test_phase_past_minus_360_fails():
+    ((1e3, 5e5, 5e5), 3000.0, -27),
     # five poles: the principal phase at unity gain is near -60 deg, which
     # would read as a margin near 120 deg; unwrapped it is near -420 deg
-    poles = (1e3, 1e5, 1e5, 1e5, 1e5)
+    ((1e3, 1e5, 1e5, 1e5, 1e5), 2.6e6, -240),
+])
+def test_phase_past_minus_180_fails(poles, gain, exact):
     frequency = np.logspace(2, 9, 281)
-    value = two_pole(frequency, 2.6e6, poles)
-    unity, margin = exact_margin(2.6e6, poles)
-    assert margin == pytest.approx(-240, abs=5)
+    value = two_pole(frequency, gain, poles)
+    unity, margin = exact_margin(gain, poles)
+    assert margin == pytest.approx(exact, abs=5)
     with pytest.raises(loop_post.LoopError):
         loop_post.phase_margin(frequency, value)
 
