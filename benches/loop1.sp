@@ -165,7 +165,11 @@ alter @iprobep[acmag] = 0
 alter @iproben[acmag] = 0
 alter @icmp[pulse] = [ 0 1u 100n 1n 1n 10u 20u ]
 alter @icmn[pulse] = [ 0 1u 100n 1n 1n 10u 20u ]
-tran 0.5n 1.6u 0 0.5n
+* The first step is a tenth of the output step. At ss_hot on the extracted
+* integrator1 the first 5 ps step from the operating point did not converge
+* (trouble with node vdd) and every shorter retry failed as well (design
+* notes, section 4.10); the step cap stays at 0.5 ns.
+tran 0.05n 1.6u 0 0.5n
 let cm = (v(outp) + v(outn))/2
 write loop_cm.raw cm
 

@@ -578,6 +578,108 @@ option, still stopped at the start of its common-mode step. The option is
 not adopted: one run passing a stop is no accuracy run and no proof that
 the other stops go.
 
+4.10 The stops traced, and two attempts that were not kept
+--------------------------------------------------------------------------
+
+Each stop of section 4.9 was run again, on copies of commit 485dc82 whose
+circuits are those of ce4655c, through ``signoff sim`` and then with
+ngspice on the deck that ``signoff sim`` wrote. The runs repeat to the
+last digit: the dc run at tt stopped at 7.13169 us, loop1 at ss_hot at
+5 ps into its common-mode run ('trouble with node vdd') and the startup
+run at ff_hot at 24.3341 us, as in CI. Every stop of a whole-modulator
+run ends in steps cut by eight down to 6.25e-21 s with 'cause unrecorded',
+which in ngspice means that no node failed the convergence test: a device
+model kept Newton from converging. Runs that were changed anywhere
+followed another path from some microseconds on, so one passing run of a
+changed deck shows only that its path missed that instant.
+
+What each diagnostic showed (the dc deck at tt cut to 10 us unless said):
+
+1. Without the 1,039 wire capacitors of the extracted integrator1, or
+   without those under 0.5 fF, or with the drain and source areas left to
+   the kit's wrappers, the run went through. So did runs with
+   ``rshunt=1e12`` and without KLU. These only change the path.
+2. With the DWA's adc_bridge threshold moved by 1 uV the run stopped at
+   the same 7.13169 us on the same path, so no bridge input sat at its
+   threshold. With ``itl4=100`` it also stopped there: a hundred Newton
+   iterations did not converge at any step size.
+3. XSPICE limits the change of a code model's analog input to a quarter
+   of its value or 0.1 V between Newton iterations and counts each limited
+   iteration as not converged. With the limit lifted
+   (``convstep=2 convabsstep=2``) the dc run at tt went through, its path
+   leaving the committed one at 1.66 us, where the limit had acted; the
+   sine at ss_hot ran past 36.85 us to the 40 us of the cut deck; the
+   startup run at ff_hot stopped at the same 24.3341 us; and dc sample 2,
+   which ran in CI, stopped at 22.78 us. Not kept: it moves the stops and
+   does not remove them.
+4. At the startup stop at ff_hot, p1s and p2s, the outputs of the clock
+   generator's long-channel delay stages, were coming back from -0.84 V
+   and +2.20 V. The ``clockgen`` bench now prints the slow-stage outputs
+   beyond the rails (``slow_under_mv``, ``slow_over_mv``). On the
+   committed clock generator they read, below ground and above the supply:
+
+   =======  ==========  ==========
+   Corner   under (mV)  over (mV)
+   =======  ==========  ==========
+   tt       915         940
+   ss_cold  958         949
+   ss_hot   808         855
+   ff_hot   843         885
+   =======  ==========  ==========
+
+   On every edge the channel charge of the 0.3 um wide, 4 um to 14 um long
+   devices couples into an output that carries only a minimum inverter's
+   gate, until a drain junction clamps it. On silicon that forward-biases
+   the junctions and injects carriers into the substrate each cycle. The
+   miss is listed in ``signoff/pending`` as ``clockgen_slow_kick``.
+5. Attempt on the delay stage: a weak inverter (0.3 um wide, 1 um to
+   2 um long) charging a MIM load of 96 fF to 150 fF, the delays held by
+   the lengths and loads (P1D stage 2u/1.4u with 150 fF, P2D stage
+   2u/0.6u with 150 fF, wait stages 1u/0.7u and 1u/0.65u with 96 fF). The
+   kicks fell to at most 35 mV below ground and 22 mV above the supply at
+   every corner and crossing, and the clock bench read a non-overlap of
+   7.2, 9.9, 13.1 and 6.1 ns, P1D 5.2, 7.0, 9.5 and 4.5 ns, P2D 4.9, 6.5,
+   8.9 and 4.2 ns and P2DAC 19.4, 27.7, 34.1 and 15.3 ns at tt, ss_cold,
+   ss_hot and ff_hot (ff_cold: 4.1, 2.9, 2.7 and 11.3 ns). The clock
+   generator alone ran 32 cycles at tt without a stop. In the whole
+   modulator, with the XSPICE limit of item 3 lifted, the sine at ss_hot
+   ran its 40 us, but the dc run at tt and all five mismatch samples
+   stopped within 20 us, each 7.1 ns to 7.3 ns after a CLK rise, where
+   p2wait falls through the NOR's threshold and P1 starts to rise; the
+   startup run at ff_hot stopped at 29.01 us. Not kept.
+6. On that failing set (dc at tt and five samples, cut to 25 us):
+   without KLU 4 of 6 stopped (sample 5 at 107 ns); with
+   ``cshunt=1e-16`` 4 of 6; with ideal capacitors in place of the MIM
+   loads 4 of 6; with ``method=trap`` 6 of 6; with ``pivrel=0.1`` 1 of 4
+   with KLU and 2 of 4 without. On sample 5 cut to 1 us, ``gmin=1e-11``,
+   ``itl4=100`` and ``rshunt=1e12`` stopped at the same instant, while
+   ``reltol=1e-4``, ``method=trap``, ``maxord=1``, ``cshunt`` and
+   ``pivrel=0.1`` each ran through once. With the DWA's XSPICE devices
+   replaced by fixed SEL sources (trtol held at 1) a run stopped at
+   20.7 ns after a CLK rise with 'trouble with node vdd_pin', so the
+   stops do not need XSPICE.
+7. loop1 at ss_hot: the common-mode run starts from an operating point
+   with its holds through 1e3 H inductors and 1 mohm. Its first 5 ps
+   step did not converge, nor did any shorter retry. With 10 H, 100 H,
+   1e4 H or 1e5 H, with ``vntol=1e-4`` or ``abstol=1e-9``, or with a first
+   step of 0.5 ps or 2.5 ps the run went through. The loop benches now
+   start that run with an output step of 0.05 ns (first step 0.5 ps),
+   the step cap staying at 0.5 ns. loop1 and loop2 then ran at all four
+   corners on the extracted integrator1 (``signoff sim``, 2026-12-24):
+   ota1_pm 89.4, 93.3, 91.5 and 87.7 deg and ota1_cm_overshoot 0.46,
+   0.50, 0.38 and 0.34 % at tt, ss_cold, ss_hot and ff_hot; ota2_pm
+   92.1, 113.0, 99.1 and 86.7 deg.
+
+Where it stands: the whole-modulator stops are Newton failures that hold
+at every step size at particular instants near the clock generator's slow
+edges, and they need the rest of the modulator around the clock
+generator. Which model evaluation diverges is not found; ngspice 45 names
+no element. The circuits stay as in ce4655c, so the CI stops of section
+4.9 recur unchanged and stay listed. The next attempt is a clock generator
+whose delays come from fast edges only (for example a short chain of
+loaded inverters behind each non-overlap gate), judged on the failing set
+of item 6 before it enters a CI run.
+
 5 Quantizer
 ==========================================================================
 

@@ -182,10 +182,17 @@ test or run that is to cover each one; the rows they touch are in
        stopped some run at the slow delay stages of the clock generator,
        so the harness keeps the default (design notes, sections 4.4 to
        4.8). The CI run of ce4655c still lost six runs to 'timestep too
-       small' at the default (section 4.9). Open in ``signoff/pending``
-       as ``probe_cpu`` and under the rows those runs feed.
+       small' at the default (section 4.9). Traced in section 4.10:
+       Newton fails at every step size at instants near the clock
+       generator's slow edges, whose outputs swing 0.8 V to 0.96 V beyond
+       the rails; a MIM-loaded delay stage ended the swing but made every
+       dc run at tt stop, and is not kept. loop1's stop at ss_hot is mended
+       in the bench (a shorter first step of the common-mode run). Open in
+       ``signoff/pending`` as ``probe_cpu``, ``clockgen_slow_kick`` and
+       under the rows those runs feed.
      - ``make probe`` at ss_cold; ``make accuracy``; the CPU table of a
-       finished CI run in the README.
+       finished CI run in the README; the ``clockgen`` bench's
+       ``slow_under_mv`` and ``slow_over_mv``; loop1 at every corner.
    * - R15
      - x1 jumps by about its own final step, the other way, at every DAC
        edge, because nothing loads x1 in P2 (design notes, section 6.1).

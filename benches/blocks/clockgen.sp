@@ -53,6 +53,16 @@ meas tran latch_rise when v(latch)=$&half rise=3
 meas tran latch_fall when v(latch)=$&half fall=4
 meas tran supply_current avg i(vsup) from=1.5625u to=3.125u
 meas tran p2dac_reset_max max v(p2dac) from=0.1u to=0.99u
+* the slow stages' outputs, beyond the rails: a kick below ground or above
+* the supply forward-biases the drain junctions
+meas tran p1s_min min v(xdut.p1s) from=1.5u to=3.2u
+meas tran p2s_min min v(xdut.p2s) from=1.5u to=3.2u
+meas tran p1w_min min v(xdut.p1wait) from=1.5u to=3.2u
+meas tran p2w_min min v(xdut.p2wait) from=1.5u to=3.2u
+meas tran p1s_max max v(xdut.p1s) from=1.5u to=3.2u
+meas tran p2s_max max v(xdut.p2s) from=1.5u to=3.2u
+meas tran p1w_max max v(xdut.p1wait) from=1.5u to=3.2u
+meas tran p2w_max max v(xdut.p2wait) from=1.5u to=3.2u
 let gap_after_p1 = p2_rise - p1_fall
 let gap_after_p2 = p1_rise - p2_fall
 let nonoverlap_ns = 0.5e9 * (gap_after_p1 + gap_after_p2 - abs(gap_after_p1 - gap_after_p2))
@@ -65,6 +75,8 @@ let latch_delay_ns = 1e9 * (latch_rise - p1_fall)
 let latch_width_ns = 1e9 * (latch_fall - latch_rise)
 let power_uw = -1e6 * supply_current * vddc
 let p2dac_reset_mv = 1e3 * p2dac_reset_max
-print nonoverlap_ns p1d_gap_ns p1d_delay_ns p2d_delay_ns p2dac_delay_ns p2dac_fall_ns latch_delay_ns latch_width_ns power_uw p2dac_reset_mv
+let slow_under_mv = -1e3 * min(min(p1s_min, p2s_min), min(p1w_min, p2w_min))
+let slow_over_mv = 1e3 * (max(max(p1s_max, p2s_max), max(p1w_max, p2w_max)) - vddc)
+print nonoverlap_ns p1d_gap_ns p1d_delay_ns p2d_delay_ns p2dac_delay_ns p2dac_fall_ns latch_delay_ns latch_width_ns power_uw p2dac_reset_mv slow_under_mv slow_over_mv
 .endc
 .end
