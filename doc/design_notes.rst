@@ -630,8 +630,8 @@ What each diagnostic showed (the dc deck at tt cut to 10 us unless said):
    On every edge the channel charge of the 0.3 um wide, 4 um to 14 um long
    devices couples into an output that carries only a minimum inverter's
    gate, until a drain junction clamps it. On silicon that forward-biases
-   the junctions and injects carriers into the substrate each cycle. The
-   miss is listed in ``signoff/pending`` as ``clockgen_slow_kick``.
+   the junctions and injects carriers into the substrate each cycle.
+   Section 4.11 mends it.
 5. Attempt on the delay stage: a weak inverter (0.3 um wide, 1 um to
    2 um long) charging a MIM load of 96 fF to 150 fF, the delays held by
    the lengths and loads (P1D stage 2u/1.4u with 150 fF, P2D stage
@@ -675,10 +675,47 @@ at every step size at particular instants near the clock generator's slow
 edges, and they need the rest of the modulator around the clock
 generator. Which model evaluation diverges is not found; ngspice 45 names
 no element. The circuits stay as in ce4655c, so the CI stops of section
-4.9 recur unchanged and stay listed. The next attempt is a clock generator
-whose delays come from fast edges only (for example a short chain of
-loaded inverters behind each non-overlap gate), judged on the failing set
-of item 6 before it enters a CI run.
+4.9 recur unchanged and stay listed. The next attempt, a clock generator whose
+delays come from fast edges only, is section 4.11.
+
+4.11 A clock generator with fast edges only
+--------------------------------------------------------------------------
+
+Each delay is now a chain of weak inverters (0.3 um and 0.6 um wide,
+0.5 um long), each charging a 30 fF MIM load, so every edge into a gate
+takes about 1 ns and the channel charge is about a tenth of the load:
+seven stages from P1 to P1D and from P2 to P2D, three for each wait, and
+two more of 58 fF between p2wait and the P2DAC gate, which hold P2DAC at
+15 ns or more at ff_hot. The clock generator has 94 PSP devices and
+22 MIM loads in place of 58 devices, and the whole modulator 439 PSP
+devices. The ``clockgen`` bench (``signoff sim``, 2026-12-24) reads:
+
+====================  ======  ========  =======  =======  ==========
+Figure (ns)           tt      ss_cold   ss_hot   ff_hot   required
+====================  ======  ========  =======  =======  ==========
+non-overlap           7.91    10.99     13.59    6.21     at least 5
+p1d after p1          5.51    7.53      9.45     4.35     at least 3
+p2d after p2          5.37    7.35      9.23     4.24     at least 3
+p2dac after p1 fall   19.5    27.1      33.4     15.3     at least 15
+slow outputs below    31      23        26       42       (mV)
+slow outputs above    11      13        10       9        (mV)
+====================  ======  ========  =======  =======  ==========
+
+P2DAC at 33.4 ns after the P1 fall at ss_hot leaves the first integrator
+357 ns, against the 355 ns of the plan. At the nine crossings
+(``make crossings`` with the clock bench) every figure is met but at
+ff_cold, 1.32 V and -40 C: non-overlap 4.70 ns and P2DAC 11.7 ns
+(3.96 ns and 14.9 ns before), listed as ``crossing_clockgen_cold``; no
+output leaves the rails by more than 39 mV there.
+
+Judged first on the runs that the MIM-loaded stage of section 4.10 had
+failed, all outside CI and with the harness as committed: the dc bench at
+tt and its five mismatch samples, cut to 25 us, ran all 32 cycles each,
+and the startup bench ran its 48 cycles at ff_hot (the CI stop of
+section 4.9; 14 cycles to settle) and at ss_cold (11 cycles). These
+288 cycles are too few to show a rate near that of the CI run of
+ce4655c (five whole-modulator stops in about 3,700 cycles); the next CI
+run is the test.
 
 5 Quantizer
 ==========================================================================
@@ -1135,7 +1172,9 @@ Three cases fail, and two stay listed in ``signoff/pending``:
    clock generator's slow stages run short: non-overlap 3.96 ns and
    4.67 ns against the 5 ns of the plan, p2d 2.43 ns and 2.71 ns after
    p2 against 3 ns, and p2dac 14.9 ns after the p1 fall at ff_cold against
-   15 ns. The first landing also missed there. Listed as
+   15 ns. The first landing also missed there. With the clock generator
+   of section 4.11 ss_cold_high is met and ff_cold reads 4.70 ns of
+   non-overlap and P2DAC 11.7 ns, p2d 3.17 ns. Listed as
    ``crossing_clockgen_cold``.
 
 The comparator row is missed at every crossing, as at tt, and stays

@@ -186,10 +186,11 @@ test or run that is to cover each one; the rows they touch are in
        Newton fails at every step size at instants near the clock
        generator's slow edges, whose outputs swing 0.8 V to 0.96 V beyond
        the rails; a MIM-loaded delay stage ended the swing but made every
-       dc run at tt stop, and is not kept. loop1's stop at ss_hot is mended
-       in the bench (a shorter first step of the common-mode run). Open in
-       ``signoff/pending`` as ``probe_cpu``, ``clockgen_slow_kick`` and
-       under the rows those runs feed.
+       dc run at tt stop, and is not kept. The delays are now chains of
+       weak inverters with MIM loads, every edge about 1 ns and no node
+       more than 42 mV beyond the rails (section 4.11). loop1's stop at
+       ss_hot is mended in the bench (a shorter first step of the
+       common-mode run). Open in ``signoff/pending`` as ``probe_cpu``.
      - ``make probe`` at ss_cold; ``make accuracy``; the CPU table of a
        finished CI run in the README; the ``clockgen`` bench's
        ``slow_under_mv`` and ``slow_over_mv``; loop1 at every corner.
