@@ -670,12 +670,16 @@ What each diagnostic showed (the dc deck at tt cut to 10 us unless said):
    0.50, 0.38 and 0.34 % at tt, ss_cold, ss_hot and ff_hot; ota2_pm
    92.1, 113.0, 99.1 and 86.7 deg.
 
-Where it stands: the whole-modulator stops are Newton failures that hold
-at every step size at particular instants near the clock generator's slow
-edges, and they need the rest of the modulator around the clock
-generator. Which model evaluation diverges is not found; ngspice 45 names
-no element. The circuits stay as in ce4655c, so the CI stops of section
-4.9 recur unchanged and stay listed. The next attempt, a clock generator whose
+A CI run of commit 5323310 (the circuits of ce4655c) was started and
+then stopped for the clock generator of section 4.11; before it was
+stopped its dc run at tt and its sine at ss_hot had stopped again, after
+230 s and 930 s of CPU.
+
+Where it stood after these runs: the whole-modulator stops are Newton
+failures that hold at every step size at particular instants near the
+clock generator's slow edges, and they need the rest of the modulator
+around the clock generator. Which model evaluation diverges is not found;
+ngspice 45 names no element. The next attempt, a clock generator whose
 delays come from fast edges only, is section 4.11.
 
 4.11 A clock generator with fast edges only
@@ -716,6 +720,17 @@ section 4.9; 14 cycles to settle) and at ss_cold (11 cycles). These
 288 cycles are too few to show a rate near that of the CI run of
 ce4655c (five whole-modulator stops in about 3,700 cycles); the next CI
 run is the test.
+
+The CI run of be07cc1 (2026-12-24, 153 minutes of wall time) then ran
+every dc corner, four of the five dc samples, all four startup runs, all
+four loop1 runs and the sines at tt, ss_hot and ff_hot through. Two runs
+stopped with 'timestep too small ... cause unrecorded': dc sample 3 at
+88.38 us, 0.47 ns after a CLK rise, where only the clock input buffer
+moves (as the ce4655c stop at tt, 0.44 ns after a CLK rise), and the sine
+at ss_cold at 338.38 us. That is two whole-modulator stops in about
+3,700 cycles against five before. integrator1 ended SIGNOFF PASS;
+modulator ended SIGNOFF FAIL because these two stops had no pending row;
+the rows were added after that run and CI was not run again.
 
 5 Quantizer
 ==========================================================================
