@@ -42,6 +42,16 @@ and the host captures it on the CLK rise.
 
 ## Results
 
+Latest CI run, of commit be07cc1 on 2026-12-24 (clean clone, empty HOME,
+153 minutes): `signoff/integrator1.toml` ended `SIGNOFF PASS`;
+`signoff/modulator.toml` ended `SIGNOFF FAIL` because two runs stopped
+with 'timestep too small' (dc sample 3 at 88.38 us, the sine at ss_cold at
+338.38 us) and had no pending row. Those rows were added after the run
+(commit 88aba78), and CI was not run again. Its figures are in
+`build/ci_be07cc1` on the machine that ran it and are not yet copied into
+the table below, which still gives the CI run of ce4655c (design notes,
+sections 4.9 to 4.11).
+
 The figures below come from one finished CI run (`.ci/run` on a clean
 clone of commit ce4655c with an empty HOME, so `make check` and
 `signoff run` on both configurations), on 2026-12-24. It took 96 minutes
