@@ -692,7 +692,7 @@ seven stages from P1 to P1D and from P2 to P2D, three for each wait, and
 two more of 58 fF between p2wait and the P2DAC gate, which hold P2DAC at
 15 ns or more at ff_hot. The clock generator has 94 PSP devices and
 22 MIM loads in place of 58 devices, and the whole modulator 439 PSP
-devices. The ``clockgen`` bench (``signoff sim``, 2026-12-24) reads:
+devices. The ``clockgen`` bench (``signoff sim``, schematic, 2026-12-24) reads:
 
 ====================  ======  ========  =======  =======  ==========
 Figure (ns)           tt      ss_cold   ss_hot   ff_hot   required
