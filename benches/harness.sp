@@ -41,9 +41,49 @@ ribias ibias_pin 0 10meg
 cibias ibias_pin 0 1p
 
 * clock and reset
-vclk clk_src 0 pulse(0 {vdd} {clk_start} 1n 1n {tclk / 2 - 1n} {tclk})
+* The same 1 ns linear edges as a pulse source, written as ten straight
+* segments. Each corner of a segment is a breakpoint, and ngspice starts
+* the step after a breakpoint at a tenth of the segment, so no step across
+* an edge is longer than about 50 ps. A pulse source let the step that
+* crosses the clock input's threshold grow to 0.4 ns, in which the whole
+* chain from the CLK pin to the phase drivers and the adder's bootstraps
+* switched at once, and its Newton iteration ran away to NaN at 1.32 V and
+* -40 C (design notes, section 4.12).
+vclk clk_src 0 pwl(0 0 {clk_start} 0
++ {clk_start + 0.1n} {0.1 * vdd}
++ {clk_start + 0.2n} {0.2 * vdd}
++ {clk_start + 0.3n} {0.3 * vdd}
++ {clk_start + 0.4n} {0.4 * vdd}
++ {clk_start + 0.5n} {0.5 * vdd}
++ {clk_start + 0.6n} {0.6 * vdd}
++ {clk_start + 0.7n} {0.7 * vdd}
++ {clk_start + 0.8n} {0.8 * vdd}
++ {clk_start + 0.9n} {0.9 * vdd}
++ {clk_start + 1.0n} {1.0 * vdd}
++ {clk_start + tclk / 2} {vdd}
++ {clk_start + tclk / 2 + 0.1n} {0.9 * vdd}
++ {clk_start + tclk / 2 + 0.2n} {0.8 * vdd}
++ {clk_start + tclk / 2 + 0.3n} {0.7 * vdd}
++ {clk_start + tclk / 2 + 0.4n} {0.6 * vdd}
++ {clk_start + tclk / 2 + 0.5n} {0.5 * vdd}
++ {clk_start + tclk / 2 + 0.6n} {0.4 * vdd}
++ {clk_start + tclk / 2 + 0.7n} {0.3 * vdd}
++ {clk_start + tclk / 2 + 0.8n} {0.2 * vdd}
++ {clk_start + tclk / 2 + 0.9n} {0.1 * vdd}
++ {clk_start + tclk / 2 + 1.0n} {0.0 * vdd}
++ {clk_start + tclk} 0) r={clk_start}
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 {clk_start + reset_cycles * tclk} 0 {clk_start + reset_cycles * tclk + 1n} {vdd})
+vrst rst_src 0 pwl(0 0 {clk_start + reset_cycles * tclk} 0
++ {clk_start + reset_cycles * tclk + 0.1n} {0.1 * vdd}
++ {clk_start + reset_cycles * tclk + 0.2n} {0.2 * vdd}
++ {clk_start + reset_cycles * tclk + 0.3n} {0.3 * vdd}
++ {clk_start + reset_cycles * tclk + 0.4n} {0.4 * vdd}
++ {clk_start + reset_cycles * tclk + 0.5n} {0.5 * vdd}
++ {clk_start + reset_cycles * tclk + 0.6n} {0.6 * vdd}
++ {clk_start + reset_cycles * tclk + 0.7n} {0.7 * vdd}
++ {clk_start + reset_cycles * tclk + 0.8n} {0.8 * vdd}
++ {clk_start + reset_cycles * tclk + 0.9n} {0.9 * vdd}
++ {clk_start + reset_cycles * tclk + 1.0n} {1.0 * vdd})
 rrst rst_src rst_n 50
 
 * input, differential sine around VCM

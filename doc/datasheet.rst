@@ -117,19 +117,19 @@ with an OTA factor of 1.5, so that quantization, thermal and 1/f noise
 leave 83 dB (the 82 dB stretch row plus 1 dB) at 85 C with bcs capacitors.
 The sizes are compared below with the published ones (its Table I).
 
-==================  ===========  ===========
-Item                Published    vinca-sigma
-==================  ===========  ===========
-Levels              17           5
-Supply              1.8 V        1.2 V
-OSR, fs             64, 1.28 MHz 64, 1.28 MHz
-Cs1                 2.08 pF      1.88 pF
-Ci1                 0.32 pF      3.29 pF
-Cs2                 0.32 pF      0.25 pF
-Ci2                 0.178 pF     0.25 pF
-Cf unit             36.5 fF      50 fF
-Cf0 : Cf1 : Cf2     2 : 7 : 15   4 : 14 : 7
-==================  ===========  ===========
+==================  ============  ============
+Item                Published     vinca-sigma
+==================  ============  ============
+Levels              17            5
+Supply              1.8 V         1.2 V
+OSR, fs             64, 1.28 MHz  64, 1.28 MHz
+Cs1                 2.08 pF       1.88 pF
+Ci1                 0.32 pF       3.29 pF
+Cs2                 0.32 pF       0.25 pF
+Ci2                 0.178 pF      0.25 pF
+Cf unit             36.5 fF       50 fF
+Cf0 : Cf1 : Cf2     2 : 7 : 15    4 : 14 : 7
+==================  ============  ============
 
 6 Changes from the published design
 ==========================================================================
@@ -141,7 +141,24 @@ states larger, so k1 is 4/7 and Ci1 is larger than Cs1, where the published
 design had Ci1 much smaller than Cs1.
 
 The chopper is dropped. The 1/f noise of ota1 is carried by the area of its
-input pair (192 um^2 each) and long folding devices instead.
+input pair (192 um^2 each) and long folding devices instead. That misses
+the 1/f noise budget of 7 uV rms from 60 Hz to 10 kHz (architecture,
+section 5). The ``ota1`` bench reads 8.18 uV rms at tt from ``.noise``, an
+estimate (design notes, section 3.7), and 7.4 uV to 9.3 uV at the other
+corners. No row holds this figure.
+
+The effect on the 82 dB stretch SNDR row is estimated below from the noise
+budget, not simulated, since the model that gives that row is not built
+yet. The -3 dBFS signal is 0.30 V rms differential, so 7 uV lies 92.6 dB
+below it and 8.18 uV 91.3 dB below. Added in power to the thermal noise
+(86 dB below the signal at 85 C with bcs capacitors) and the quantization
+noise (85 dB below), the budgeted total falls from 82.06 dB
+(10^-8.6 + 10^-8.5 + 10^-9.26) to 81.93 dB (10^-8.6 + 10^-8.5 + 10^-9.13),
+0.14 dB less and just under the stretch row. At 9.0 uV (ff_hot) and
+9.3 uV (ss_hot), the hot corners where the thermal budget is taken, the
+same sum gives 81.8 dB. The sizes of section 5 keep 1 dB of margin on the
+stretch row with 7 uV of 1/f noise, and with 8.18 uV that 83.0 dB becomes
+82.8 dB.
 
 The supply falls from 1.8 V to 1.2 V, so the reference shrinks to 0.6 V
 differential. For the same thermal noise the sampling capacitor would grow,
@@ -155,8 +172,9 @@ The OTA inputs sit at a separate low common mode (VCMI = 0.3 V) for the
 headroom of the PMOS input pairs, and both integrators reset differentially
 so that the pairs never leave their input range.
 
-The plain folded cascode gave only 55 dB to 58 dB of DC gain here, so the
-NMOS cascodes are boosted by one transistor each.
+The NMOS cascodes of both OTAs are boosted by one transistor each, to hold
+ota1's DC gain above the 60 dB of its budget at every corner (design notes,
+section 3.2).
 
 7 Results
 ==========================================================================

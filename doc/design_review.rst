@@ -295,3 +295,260 @@ test or run that is to cover each one; the rows they touch are in
      - Fixed. ``.ci/run`` makes ``build/venv`` and installs the pinned
        packages there (design notes, section 8.6).
      - CI in a clean clone with an empty HOME.
+
+3 Findings on the corners and layout landings
+==========================================================================
+
+The landings that drew integrator1 and rebuilt the clock generator were
+reviewed by reading their netlists, benches, measurement code, layout
+script and documents, with runs at the corners and crossings. No full CI
+run and no sine at ss_hot or ff_hot was part of that review. Its findings
+are listed below. The fix column starts with open or in progress, and the
+last column with in progress where the covering run is being built now, or
+not built yet where it comes with the later work on margins and layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R26
+     - A whole-modulator run stops with 'timestep too small' when one PSP
+       evaluation returns NaN, which ngspice carries into every retry.
+       dc mismatch sample 3 at tt stopped at 88.3817 us after a 532 ps
+       step across the bench's CLK ramp, and the CI run of be07cc1 lost
+       two of its runs this way, in about 3,700 whole-modulator cycles. A
+       stopped run has no figures.
+     - serious
+     - In progress. Traced: the NaN ends a Newton divergence in the
+       0.4 ns to 0.5 ns time step that crosses the threshold of the clock
+       input inverter in the middle of the bench's 1 ns CLK ramp. A chain
+       of fast gates (clock input, non-overlap NOR, P2 drivers, the
+       adder's bootstrap clocks) switches within that one step, and the
+       PSP model, which has no Newton limiting, lets the iterates run away
+       to NaN. The cause is to be removed there and the remedy judged by
+       its stop count over a fixed set, since one passing run shows only
+       that its path missed the divergence.
+     - In progress: the stop-rate set, which is the dc bench at tt and at
+       ff, each at 1.32 V and -40 C, nominal, five mismatch samples and
+       five more seeds, and the CI run of the final commit (design notes,
+       section 4.12).
+   * - R27
+     - A cycle costs about 7.6 s of CPU at ss_cold alone, two thirds of
+       it in the clock generator's delay chains (33 gate edges in series
+       after a CLK rise, 37 after a fall), and CI took 93 minutes. At ff,
+       1.32 V and -40 C the non-overlap is 4.70 ns and P2DAC 11.7 ns after
+       the P1 fall.
+     - serious
+     - In progress. A new clock generator with one bias-referenced delay
+       stage and one regenerative squarer per delay, so that no slow ramp
+       reaches a gate and the delays spread little over the corners.
+     - In progress: ``make probe`` at ss_cold and the CPU table of the
+       final CI run (``probe_cpu``); the ``clockgen`` bench at the
+       crossings (``crossing_clockgen_cold``).
+   * - R28
+     - With the OTA outputs held by a servo, vds - vdsat reads -53 mV for
+       XMPC at 0.75 V at ss_hot and -13 mV for the sink XMN at rest at
+       ff_hot. ota2 reads -54, -7 and -3.5 mV at ss_hot, ss_cold and
+       ff_hot. The one-transistor booster puts the fold node at its own
+       VGS, which moves 160 mV over the corners. The gain stays at
+       68.9 dB or more, so no row fails.
+     - serious
+     - Open. The fold node is set from a reference at every corner, and
+       the PMOS source and cascode are budgeted together (P3).
+     - Not built yet: an operating-point bench of each OTA at every
+       corner printing the smallest vds - vdsat at rest and at both ends
+       of the 50 % swing, held by a project row.
+   * - R29
+     - The gate-to-mid voltage of the bootstrap cascode XM7 reads 1.596 V
+       at ss, 1.32 V, -40 C and 1.578 V at ff, 1.32 V, -40 C, against the
+       1.6 V of the row. The boot bench takes the magnitude of each
+       junction pair, so forward bias is never flagged (node x falls to
+       -0.31 V and bot to -0.19 V, and refp reaches 1.05 V at tt and
+       1.09 V at ss_cold above its n-well on VREFP).
+     - serious
+     - Open. A second cascode or a device rated for the voltage, and a
+       signed row holding any junction forward bias to 0.3 V (P5).
+     - Not built yet: ``boot`` at ff_hot and at ss_cold, both at 1.32 V,
+       with the signed forward-bias row.
+   * - R30
+     - Within 20 ns of each LATCH rise the summing-node common mode falls
+       223 mV at tt (163 mV at ss_cold), which pulls x1p and x2p down
+       150 mV and the input pins 25 mV through the driven adder plates.
+       LATCH rises 0.3 ns after P1 crosses mid-rail. At ss_cold the T2
+       threshold sits 2.6 mV to 3.0 mV off its tap on nominal devices
+       (about 1.1 aD/32), which the offset row, at tt only, cannot see.
+     - serious
+     - Open. LATCH rises at least 1 ns after every p1 sampling switch has
+       opened, integrator2's included, with the adder plates still driven
+       (P1). The kickback is kept off the summing nodes at its source, by
+       isolation or neutralisation in the comparator.
+     - Not built yet: the ``comparator`` bench printing the systematic
+       threshold error and the decision time at every corner, each held
+       by a project row. The latch timing is covered under P1.
+   * - R31
+     - The settle bench on the extracted integrator1 at ss_hot reads
+       310.4 ns at 5 uA of IBIAS, 334.4 ns at 4.5 uA and 291.6 ns at
+       5.5 uA, against the specification's 330 ns. The DAC gate ramp
+       takes about 100 ns of the window.
+     - serious
+     - Open. Settling margin at the worst corner with IBIAS at 4.5 uA,
+       for example from the ramp's length or ota1's gm.
+     - Not built yet: ``settle`` at ss_hot with IBIAS at 4.5 uA, as a
+       project row.
+   * - R32
+     - Seven of 40 mutants of the measurement code pass pytest: the Tian
+       cross term at 1x or 0, the phase margin taken at the last unity
+       crossing, the quiet-test bar at four times the band, ota1's input
+       common mode sampled a quarter period late, the dc bench's x1 read
+       at the first sample, and the sign of the behavioural dc error. The
+       arithmetic done in the comparator, boot, clockgen and startup decks
+       has no test.
+     - serious
+     - Open. A two-way test loop with a known margin, a loop with two
+       unity crossings, a slowly drifting settling case, time-varying
+       waves in the dc and startup tests, and known-answer decks or post
+       scripts for the deck arithmetic, each with a factor-of-2 and a
+       sign case.
+     - Not built yet: pytest.
+   * - R33
+     - No committed figure comes from a CI run of the final circuit. The
+       README table is from the CI run of ce4655c, with the previous clock
+       generator, and says 'pending' for rows that ``signoff/pending``
+       does not list. The results table lacks ten rows and labels an
+       extracted figure 'schematic'.
+     - serious
+     - In progress. The figures of the final CI run are committed as
+       generated, with every row and the stopped runs, and with status
+       words that match ``signoff/pending``.
+     - In progress: the final CI run; the datasheet.
+   * - R34
+     - The layout script reads and flattens the netlist, places what the
+       floorplan omits in extra rows, gives every net a track in each
+       channel and searches for each Metal4 spine, which is the general
+       router that the plan excludes. Ci P and Ci N sit off the array centre (columns 2.14 and
+       2.86, row 1.29, against 2.5 and 1.5), the XMN and XMP rows have no
+       end dummies, and the halves are mirrored in order only.
+     - serious
+     - Open. The script draws integrator1's own floorplan and each net's
+       route as written in it, reads the netlist only to check, and
+       places Ci common-centroid with end dummies.
+     - Not built yet: DRC and LVS of ``signoff/integrator1.toml``, and
+       the planted layout fault.
+   * - R38
+     - At ff, 1.32 V and -40 C, inside the specification's ranges, the dc
+       bench stopped in four of its six runs, about four stops in 460
+       cycles against two in about 3,700 at the four corners. At tt,
+       1.32 V and -40 C it stopped in five of six (sample 5 at
+       3.2253 us), at ff, 1.08 V and -40 C in one, and at ff, 1.32 V and
+       27 C in none. In sample 3's stop at ff the 0.5 ns step across the
+       CLK ramp does not converge, and the clock generator's input and the
+       1 fF inner nodes of the adder's bootstraps run to 10 V, 89 V and
+       525 V before the solution reaches NaN.
+     - serious
+     - In progress. The cause of R26, removed there and judged by stop
+       counts at tt and ff at 1.32 V and -40 C, with those cases kept as
+       project rows or listed.
+     - In progress: the stop-rate set of R26 (design notes, section
+       4.12).
+   * - R35
+     - The datasheet and the design notes quote 55 dB to 58 dB for a
+       plain folded cascode that no committed deck makes. ota1's 1/f
+       noise reads 8.18 uV rms against the 7 uV of the noise budget and
+       is stated only in the design notes.
+     - minor
+     - In progress. The figure is dropped from the datasheet and is to go
+       from the design notes, section 3.2. The datasheet, section 6,
+       states the noise miss with its effect on the stretch row,
+       estimated from the noise budget.
+     - In progress: the ``ota1`` bench's noise figure in the final CI
+       run; the datasheet.
+   * - R36
+     - ``crossing_settle_ff_hot_low`` reads 2,852.5 ns, the length of the
+       held run, because the drift of the held value never passes the
+       quiet test.
+     - minor
+     - Open. Each step is measured against a value that the drift cannot
+       move, and that figure is listed.
+     - Not built yet: ``settle`` at ff, 1.08 V and 85 C
+       (``make crossings``), listed in ``signoff/pending`` as
+       ``crossing_settle_ff_hot_low``.
+   * - R37
+     - P2DAC falls 0.1 ns to 0.16 ns before P2, so the reference switches
+       open before the virtual-ground switches and the end of integration
+       has no bottom-plate order.
+     - minor
+     - In progress. P2DAC falls after P2 in the new clock generator.
+     - In progress: the ``clockgen`` bench at the four corners and at the
+       crossings, with IBIAS at 4.5 uA and 5.5 uA.
+
+4 Findings on the changed plan
+==========================================================================
+
+The plan's changes for R26 to R37 were reviewed again, with the netlists
+beside them. Five faults were shown, and the plan carries each fix. That
+review gave them no severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - P1
+     - The adder plates open at the p2 rise, which also resets the
+       summing nodes and clocks the DWA, so a latch after that compares a
+       reset node or adds a cycle of loop delay. With the plates open the
+       summing node sits on about 0.1 pF, where the pairs' gate charge
+       takes about 75 % of the signal against 20 % of the threshold.
+     - not graded
+     - In progress. The comparators latch at the p1 fall with the adder
+       plates driven, at least 1 ns after every p1 sampling switch opens.
+       The kickback is kept off at its source (R30).
+     - In progress: the ``clockgen`` bench at the four corners and at the
+       crossings, with IBIAS at 4.5 uA and 5.5 uA. The kickback is left
+       to the comparator bench of R30, not built yet.
+   * - P2
+     - A single bias-referenced stage that reaches the next gate's
+       threshold in td has an edge of about 2 td (6 ns to 10 ns here),
+       the kind of edge that stopped every dc run at tt (design notes,
+       section 4.10). Its delay scales as VDD/IBIAS, 0.74 of its ff_hot
+       value at 1.08 V with IBIAS 10 % high.
+     - not graded
+     - In progress. Each stage ends in a regenerative squarer, and the
+       minimum delays are met at 1.08 V with IBIAS 10 % high.
+     - In progress: the ``clockgen`` bench at the four corners and at the
+       crossings, with IBIAS at 4.5 uA and 5.5 uA.
+   * - P3
+     - A referenced fold node mends only the NMOS side of R28. XMPC is
+       the device at -53 mV at ss_hot, and at 1.08 V the PMOS source and
+       cascode share 330 mV.
+     - not graded
+     - Open. Their vdsat sum is held to 230 mV at ss_hot.
+     - Not built yet: the operating-point bench of R28.
+   * - P4
+     - The CPU budget did not close. The cycle table summed to 3,920, not
+       4,016, and at 4 s a cycle alone the sine at ss_cold takes about
+       57 minutes with eight runs on the cores. Zero stops in 4,000
+       cycles passes a circuit that stops once in 4,000 a third of the
+       time.
+     - not graded
+     - In progress. The 45-minute aim needs about 3.2 s a cycle alone.
+       The stops are removed at their cause, and the stop-rate set
+       confirms it.
+     - In progress: ``make probe`` and the CPU table of the final CI run
+       (R27); the stop-rate set (R26).
+   * - P5
+     - The new bootstrap rules of R29 had no covering row.
+     - not graded
+     - Open. The boot bench runs at 1.32 V at ss_cold as well as at
+       ff_hot, with a signed forward-bias row.
+     - Not built yet: ``boot`` at ff_hot and at ss_cold, both at 1.32 V,
+       with the signed row holding forward bias to 0.3 V.

@@ -15,7 +15,7 @@ CPU = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 def read_values(folder):
     path = folder / "spec" / "values.csv"
     if not path.exists():
-        sys.exit(f"no {path}: run signoff first")
+        sys.exit(f"no {path}: run make signoff first")
     table = collections.defaultdict(dict)
     units, netlists = {}, {}
     with open(path) as handle:
@@ -74,6 +74,9 @@ def tables(folder):
 def main():
     folders = [pathlib.Path(sys.argv[1])] + [pathlib.Path(name) for name in sys.argv[3:]]
     output = pathlib.Path(sys.argv[2])
+    for folder in folders:
+        if not (folder / "spec" / "values.csv").exists():
+            sys.exit(f"no {folder / 'spec' / 'values.csv'}: run make signoff first")
     stamp = datetime.date.fromtimestamp((folders[0] / "spec" / "values.csv").stat().st_mtime)
 
     lines = [

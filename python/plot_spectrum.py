@@ -1,6 +1,7 @@
 # ==========================================================================
 # plot_spectrum.py  output spectrum of a whole-modulator sine run
 # ==========================================================================
+import pathlib
 import sys
 
 import matplotlib
@@ -29,6 +30,8 @@ def density_db(levels):
 
 def main():
     folder, output = sys.argv[1], sys.argv[2]
+    if not any(pathlib.Path(folder).rglob("sine.raw")):
+        sys.exit(f"no sine.raw under {folder}: run make sim first")
     waves = rawfile.read(plot_sim.find_raw(folder))
     rises = codes.clock_rises(waves)
     if len(rises) < WARMUP + RECORD:

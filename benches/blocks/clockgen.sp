@@ -4,21 +4,33 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../../spice/bias.sp
 .include ../../spice/clockgen.sp
 
 .param vdd=1.2
 .param period=781.25n
+.param ibias=5u
 .csparam vddc={vdd}
 
 * Supply and inputs
+* The bias cell has its own supply source, so that power_uw is the clock
+* generator's alone.
 VSUP supply 0 {vdd}
 RSUP supply vdd 1
+VSUPB supplyb 0 {vdd}
+RSUPB supplyb vddb 1
 VCLK clk_source 0 pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
 RCLK clk_source clk 50
 VRST rst_source 0 pwl(0 0 1u 0 1.001u {vdd})
 RRST rst_source rst_n 50
 
-XDUT clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db p2dac latch rst rstb vdd 0 clockgen
+* Bias current into the pin, as the whole-modulator harness gives it
+IIB 0 ibias {ibias}
+RIB ibias 0 10meg
+CIB ibias 0 1p
+XBIAS ibias vbp vbpc vbn vbc vddb 0 bias
+
+XDUT clk rst_n vbc p1 p1b p1d p1db p2 p2b p2d p2db p2dac latch rst rstb vdd 0 clockgen
 
 * Switch loads
 * p1: 8 top-plate NMOS. p1d, p1db: 4 bootstraps and 12 CMOS switches.
@@ -41,42 +53,63 @@ CRSTB rstb 0 40f
 set num_threads=1
 tran 0.1n 3.2u
 let half = vddc/2
-meas tran p1_fall when v(p1)=$&half fall=3
-meas tran p2_rise when v(p2)=$&half rise=3
-meas tran p2_fall when v(p2)=$&half fall=4
-meas tran p1_rise when v(p1)=$&half rise=4
-meas tran p1d_fall when v(p1d)=$&half fall=3
-meas tran p2d_fall when v(p2d)=$&half fall=4
+meas tran p1_fall when v(p1)=$&half fall=1 td=1.9u
+meas tran p2_rise when v(p2)=$&half rise=1 td=1.9u
+meas tran p2_fall when v(p2)=$&half fall=1 td=1.9u
+meas tran p1_rise when v(p1)=$&half rise=1 td=1.9u
+meas tran p1d_fall when v(p1d)=$&half fall=1 td=1.9u
+meas tran p2d_fall when v(p2d)=$&half fall=1 td=1.9u
+meas tran p1d_rise when v(p1d)=$&half rise=1 td=1.9u
 meas tran p2dac_rise when v(p2dac)=$&half rise=1 td=1.9u
 meas tran p2dac_fall when v(p2dac)=$&half fall=1 td=1.9u
-meas tran latch_rise when v(latch)=$&half rise=3
-meas tran latch_fall when v(latch)=$&half fall=4
+meas tran latch_rise when v(latch)=$&half rise=1 td=1.9u
+meas tran latch_fall when v(latch)=$&half fall=1 td=1.9u
 meas tran supply_current avg i(vsup) from=1.5625u to=3.125u
 meas tran p2dac_reset_max max v(p2dac) from=0.1u to=0.99u
-* the slow stages' outputs, beyond the rails: a kick below ground or above
-* the supply forward-biases the drain junctions
-meas tran p1s_min min v(xdut.p1s) from=1.5u to=3.2u
-meas tran p2s_min min v(xdut.p2s) from=1.5u to=3.2u
-meas tran p1w_min min v(xdut.p1wait) from=1.5u to=3.2u
-meas tran p2w_min min v(xdut.p2wait) from=1.5u to=3.2u
-meas tran p1s_max max v(xdut.p1s) from=1.5u to=3.2u
-meas tran p2s_max max v(xdut.p2s) from=1.5u to=3.2u
-meas tran p1w_max max v(xdut.p1wait) from=1.5u to=3.2u
-meas tran p2w_max max v(xdut.p2wait) from=1.5u to=3.2u
-let gap_after_p1 = p2_rise - p1_fall
-let gap_after_p2 = p1_rise - p2_fall
-let nonoverlap_ns = 0.5e9 * (gap_after_p1 + gap_after_p2 - abs(gap_after_p1 - gap_after_p2))
+* P1 through a tenth of the supply: every p1 sampling switch is off, and
+* LATCH must rise at least 1 ns later (design review P1)
+let tenth = vddc/10
+meas tran p1_off when v(p1)=$&tenth fall=1 td=1.9u
+meas tran bias_current avg i(vsupb) from=1.5625u to=3.125u
+* the delay stages' ramp nodes, beyond the rails: a kick below ground or
+* above the supply forward-biases the drain junctions
+meas tran ra_min min v(xdut.xa.ramp) from=1.5u to=3.2u
+meas tran rw_min min v(xdut.xw.ramp) from=1.5u to=3.2u
+meas tran rc_min min v(xdut.xc.ramp) from=1.5u to=3.2u
+meas tran ra_max max v(xdut.xa.ramp) from=1.5u to=3.2u
+meas tran rw_max max v(xdut.xw.ramp) from=1.5u to=3.2u
+meas tran rc_max max v(xdut.xc.ramp) from=1.5u to=3.2u
+* the clock's bias line and the OTAs' sink reference over a cycle
+meas tran vbc_min min v(vbc) from=1.5625u to=2.34375u
+meas tran vbc_max max v(vbc) from=1.5625u to=2.34375u
+meas tran vbn_min min v(vbn) from=1.5625u to=2.34375u
+meas tran vbn_max max v(vbn) from=1.5625u to=2.34375u
+* P2DAC falls after P2 (design review R37); the first integrator's window
+* runs from the P2DAC rise to the P2 fall (at least 355 ns); the DWA takes
+* T on the P2 rise, at least 6 ns after LATCH at ss_cold; P1 and P1D rise
+* only after P2DAC has fallen
+let gap_after_p1_ns = 1e9 * (p2_rise - p1_fall)
+let gap_after_p2_ns = 1e9 * (p1_rise - p2_fall)
+let nonoverlap_ns = 0.5 * (gap_after_p1_ns + gap_after_p2_ns - abs(gap_after_p1_ns - gap_after_p2_ns))
 let p1d_gap_ns = 1e9 * (p2_rise - p1d_fall)
 let p1d_delay_ns = 1e9 * (p1d_fall - p1_fall)
 let p2d_delay_ns = 1e9 * (p2d_fall - p2_fall)
 let p2dac_delay_ns = 1e9 * (p2dac_rise - p1_fall)
 let p2dac_fall_ns = 1e9 * (p2dac_fall - p2_fall)
+let int1_window_ns = 1e9 * (p2_fall - p2dac_rise)
+let p2dac_to_p1d_ns = 1e9 * (p1d_rise - p2dac_fall)
+let p2dac_to_p1_ns = 1e9 * (p1_rise - p2dac_fall)
 let latch_delay_ns = 1e9 * (latch_rise - p1_fall)
+let latch_after_p1_off_ns = 1e9 * (latch_rise - p1_off)
+let latch_to_p2_ns = 1e9 * (p2_rise - latch_rise)
 let latch_width_ns = 1e9 * (latch_fall - latch_rise)
 let power_uw = -1e6 * supply_current * vddc
+let bias_power_uw = -1e6 * bias_current * vddc
 let p2dac_reset_mv = 1e3 * p2dac_reset_max
-let slow_under_mv = -1e3 * min(min(p1s_min, p2s_min), min(p1w_min, p2w_min))
-let slow_over_mv = 1e3 * (max(max(p1s_max, p2s_max), max(p1w_max, p2w_max)) - vddc)
-print nonoverlap_ns p1d_gap_ns p1d_delay_ns p2d_delay_ns p2dac_delay_ns p2dac_fall_ns latch_delay_ns latch_width_ns power_uw p2dac_reset_mv slow_under_mv slow_over_mv
+let slow_under_mv = -1e3 * min(min(ra_min, rw_min), rc_min)
+let slow_over_mv = 1e3 * (max(max(ra_max, rw_max), rc_max) - vddc)
+let vbc_kick_mv = 1e3 * (vbc_max - vbc_min)
+let vbn_kick_mv = 1e3 * (vbn_max - vbn_min)
+print nonoverlap_ns gap_after_p1_ns gap_after_p2_ns p1d_gap_ns p1d_delay_ns p2d_delay_ns p2dac_delay_ns p2dac_fall_ns int1_window_ns p2dac_to_p1d_ns p2dac_to_p1_ns latch_delay_ns latch_after_p1_off_ns latch_to_p2_ns latch_width_ns power_uw bias_power_uw p2dac_reset_mv slow_under_mv slow_over_mv vbc_kick_mv vbn_kick_mv
 .endc
 .end

@@ -130,10 +130,13 @@ notes, section 10.1). Two cases there are open and listed in
 ## Setting up
 
 The project needs ngspice, Icarus Verilog, Verilator, KLayout, Magic,
-netgen, Python 3 with numpy, scipy, pytest and matplotlib, the IHP SG13G2
-kit under `PDK_ROOT`, and the sign-off command `signoff`. `.ci/run`
-installs all of them but `signoff` and the kit, the Python packages into a
-virtual environment under `build/venv`.
+netgen, Python 3 with its `venv` module (Debian's `python3-venv`), the IHP
+SG13G2 kit under `PDK_ROOT`, and the sign-off command `signoff`. `.ci/run`
+installs the Debian packages among them. The two commands below build
+everything else they need on a fresh clone: the DWA for d_cosim, the drawn
+integrator1, and a virtual environment under `build/venv` with the Python
+packages pinned in `requirements.txt`, in which every Python step and the
+benches' post lines run.
 
 ```
 make sim      # the whole modulator at the typical corner, waves in build/sim
@@ -141,6 +144,12 @@ make check    # builds the DWA, sizes the loop, runs pytest and signoff run
 ```
 
 `make sim CORNER=ss VDD=1.08 TEMP=-40` runs the slow corner instead.
+CORNER is tt, ss (ss_cold), ff (ff_hot) or a corner of
+`signoff/modulator.limits.toml`, and make refuses any other name before it
+builds anything, as well as a VDD or TEMP outside the specified 1.08 V to
+1.32 V and -40 C to 85 C unless `ALLOW_OUTSIDE=1` is added. CORNER, VDD
+and TEMP are read from the make command line only, never from the
+environment.
 `make size` prints the loop sizing beside the published design's figures,
 `make layout` draws integrator1 into `build/layout/integrator1.gds` and
 `doc/integrator1_layout.png`, `make probe` times a 20-cycle run at
