@@ -732,6 +732,175 @@ at ss_cold at 338.38 us. That is two whole-modulator stops in about
 modulator ended SIGNOFF FAIL because these two stops had no pending row;
 the rows were added after that run and CI was not run again.
 
+4.12 The stops traced at 1.32 V and -40 C, and the clock edges in segments
+--------------------------------------------------------------------------
+
+At the cold, high-supply end of the ranges the landed circuit (commit
+6762daf) stops far more often than at the four corners (design review,
+R38). ``signoff sim signoff/modulator.toml dc --corner tt --at vdd=1.32
+--at temp=-40`` (2026-12-24) stopped five of its six runs with 'Timestep
+too small ... cause unrecorded': the nominal run at 13.7722 us, mismatch
+samples 1, 2, 4 and 5 at 11.0378, 33.6941, 18.8503 and 3.2253 us; sample 3
+ran its 146 cycles (1,715 s of CPU). Every stop lies 0.3 ns to 0.35 ns
+into a CLK edge.
+
+Sample 5 was run again from the deck that ``signoff sim`` wrote, with the
+kit's PSP library wrapped by the review's evaluation trace (the tool notes
+give its build). It repeats the stop at 3.2253 us. The CLK rise starts at
+3.2250 us; the steps that follow are 0.1 ns and 0.2 ns, set by ngspice's
+rule for the first step after a breakpoint (a tenth of the distance to the
+next one) and then doubled, and the third step, 0.4 ns from 3.2253 us to
+3.2257 us, crosses the middle of the 1 ns ramp, where the clock input
+inverter switches. Within that one step the whole chain behind it has to
+switch at once: the clock input, the non-overlap gate, the P2 drivers and
+the adder's bootstrap clocks. The Newton iteration of that step does not
+converge. In pass 6 the series-PMOS node of the non-overlap NOR stands at
+2.73 V, in pass 9 a node of the P2D delay chain at 8.5 V, in passes 27 to
+37 the cascode, pull-down and pass nodes of the adder's bootstraps swing
+between -8.9 V and +6.0 V, in pass 45 a pass node of the INN bootstrap
+reaches -758 V, in passes 47 and 48 a node of comparator 3 reaches
+-4.6e5 V and -1.2e7 V, and from pass 49 the solution is NaN. So the NaN
+is the end of a Newton divergence, as in the review's trace at ff (tool
+notes), and the first node to leave the rails is a series node between
+two devices of a logic gate, which has almost no capacitance and no DC
+path while its stack is off.
+
+Two facts make such a step fatal. The kit's PSP 103.6 has no limiting of
+the Newton update, where ngspice's own MOS models bound each update; and
+on a failed step ngspice cuts the step by eight and starts again from the
+last iterate, which OSDI devices read as their previous solution (the
+native models would start from their predicted states), so once the
+iterate is NaN every retry fails down to 6.25e-21 s. The second is a
+defect of the simulator as installed; no small deck that shows it is
+committed, because a step that diverges to NaN has so far needed the
+whole modulator around it. The cause that the project can remove is the
+first: a step long enough for a chain of fast gates to switch inside it.
+
+Candidates, each on the same decks:
+
+=============================================  ==========================  ================
+Candidate                                      Stops                       CPU (probe)
+=============================================  ==========================  ================
+A, as landed (pulse source on CLK)             5 of 6 runs at tt (146      171.4 s
+                                               cycles each); 4 of them
+                                               within the first 30 us
+B, CLK and RST_N edges in ten segments         0 in 11 runs at tt and 11   177.1 s (+3.3 %)
+                                               at ff, each to 30 us
+                                               (about 810 cycles)
+=============================================  ==========================  ================
+
+Candidate B writes the bench's 1 ns linear edges as ten straight
+segments, the same waveform as the pulse source. Each corner of a segment
+is a breakpoint, so the step after it starts at 10 ps and no step across an
+edge exceeds about 50 ps. Traced at the same edge of sample 5, every step
+across the ramp converged in 2 to 5 Newton passes and no iterate left the
+range of -0.1 V to 1.7 V; the run went on to 12 us. The 22 runs of the
+table are the nominal run, the five mismatch samples and seeds 6 to 10 of
+the dc bench at tt and at ff (``--corner ff_hot --at temp=-40``), each
+1.32 V and -40 C, cut to 30 us (``build/stop`` on the machine that ran
+them, 2026-12-24); in the same 30 us candidate A stops in four of its six
+runs at tt and, per the review, in sample 3 at ff (18.850 us). The CPU
+column is ``make probe`` at ss_cold on the landed circuit, both run side
+by side on the same machine. Candidate B is adopted in the harness of the
+whole-modulator benches; its accuracy run and the stop-rate set on the
+final circuits are in section 4.14.
+
+4.13 A clock generator with one bias-referenced stage per delay
+--------------------------------------------------------------------------
+
+The clock generator of section 4.11 sets off 33 gate edges in series on a
+CLK rise and 37 on a fall, and its chains take two thirds of a cycle's
+Newton iterations (design review, R27). Each delay is now one stage: a MIM
+ramp discharged by a copy of the clock's own 2.5 uA bias branch (VBC, kept
+apart from the OTAs' lines), ending in a squarer, so the delays scale as
+VDD/IBIAS. Attempts, each run as ``make probe`` (20 cycles at ss_cold)
+and where it went through as the dc bench at tt, 1.32 V and -40 C:
+
+1. A fast squarer (a minimum inverter with an NMOS feedback onto the
+   ramp). The clock bench met every timing figure at the four corners and
+   nine crossings with IBIAS at 4.5, 5.0 and 5.5 uA, but the probe stopped
+   at 6.35787 us and the startup bench at tt at 6.35824 us, where a ramp
+   reaches its squarer's threshold. Along the quiet linear ramp the step
+   grows to 1 ns to 2 ns, and the squarer and every gate after it switch
+   inside the step that crosses the threshold. Traced, the first node out
+   of bounds was the series node of the P1 NAND (-4.8 V, pass 23). With
+   5 fF or 10 fF on every series node, with the feedback device 1, 2 or
+   4 um long, or with three plain inverters and no feedback, the probe
+   stopped, mostly at the first threshold crossing (0.89 us). Not kept.
+2. A weak squarer, the fast-edge stage of section 4.11 (0.3/0.5 um NMOS,
+   0.6/0.5 um PMOS into 30 fF) with the feedback device. The probe
+   stopped at 0.899116 us: the squarer's edge, driven by the slow ramp,
+   took some nanoseconds, the step grew to 1.9 ns, and the P2D gate and
+   the P1 path switched inside it (first out of bounds: the series nodes
+   of the P2D and P1 NAND gates, at 3.6 V and -8.2 V). Not kept.
+3. The weak squarer followed by two more weak stages, so that the edge
+   leaving the stage takes about 1 ns and every node on the way carries a
+   MIM load that the step control sees. The probe ran its 20 cycles and
+   the dc bench at tt, 1.32 V and -40 C ran its nominal run and samples
+   1 and 2 to 12 us. Run side by side with the clock generator of section
+   4.11, the probe took 58,719 Newton iterations and 13,643 time points
+   against 73,271 and 15,901 (-20 %). Kept.
+4. With P2D and P2DAC both taken from the delay's edge at two gate
+   thresholds, P1 could rise before P2DAC had fallen: a start-up deck
+   (supply ramped over 5 us, IBIAS present or ramped over 20 us) read an
+   overlap of P1 and P2DAC of 0.38 V. P2D is now a NAND of the delayed
+   edge, P2 and the complement of P2DAC, so P1 waits for P2DAC; the same
+   deck reads at most 9 mV of overlap of P1 and P2 and at most 35 mV of
+   P1 or P1D with P2DAC, and 0.11 V of P1D with P2D while the supply
+   passes 0.36 V, below any switch's threshold; the delayed copies are
+   gated by their phases, so they hold the order while the bias
+   settles. The clock generator has 79 PSP devices, against the plan's
+   budget of about 60, and 13 to 18 gate edges in series on a CLK edge,
+   counting each ramp, against about a dozen.
+
+The ``clockgen`` bench (``signoff sim benches/crossings.toml clockgen``,
+schematic, 2026-12-24) with IBIAS at 4.5, 5.0 and 5.5 uA reads, worst over
+the three currents:
+
+=============  =======  ======  ======  =========  ==========  =======  =======  ======
+Corner         overlap  p1d     p2d     p2dac      window      dac-p1   latch    latch
+                                        after p2                         after    to p2
+                                                                         p1 off
+=============  =======  ======  ======  =========  ==========  =======  =======  ======
+tt             14.08    8.88    13.59   13.27      365.94      0.80     9.20     9.36
+ss_cold        16.42    10.21   15.62   15.09      361.71      1.32     10.69    10.05
+ss_hot         17.16    11.00   16.36   15.83      360.75      1.32     11.51    9.79
+ff_hot         12.58    8.02    12.24   12.03      368.62      0.56     8.23     8.74
+ss_cold_high   15.35    9.51    14.89   14.61      363.27      0.74     9.80     11.02
+ff_hot_low     12.44    8.04    11.95   11.62      369.29      0.82     8.34     7.56
+ff_cold        11.97    7.48    11.65   11.46      369.48      0.51     7.67     8.80
+ss_bcs         14.80    9.54    14.01   13.49      365.31      1.31     10.04    7.95
+ff_wcs         14.66    9.20    14.31   14.08      364.64      0.57     9.41     10.68
+sf_cold        13.69    8.62    13.08   12.66      367.20      1.02     8.94     8.42
+fs_cold        14.14    8.80    13.49   13.07      365.48      1.05     9.23     8.97
+sf_hot         14.15    8.99    13.74   13.48      365.89      0.65     9.22     9.65
+fs_hot         14.67    9.23    14.23   13.95      364.56      0.71     9.53     10.26
+required       >= 5     >= 3    >= 3    > 0        >= 355      > 0      >= 1     >= 6
+=============  =======  ======  ======  =========  ==========  =======  =======  ======
+
+"overlap" is the non-overlap of P1 and P2, p1d and p2d the fall of each
+delayed phase after its phase, "p2dac after p2" the fall of P2DAC after
+P2 (design review, R37), the window the time from the P2DAC rise to the P2
+fall, "dac-p1" the P1 rise after the P2DAC fall, and the latch columns
+the LATCH rise after P1 has passed a tenth of the supply (design review,
+P1) and before the P2 rise, where the DWA takes T. Every figure is met at
+every corner and current, ff_cold included (``crossing_clockgen_cold``
+leaves the pending list). The clock generator draws 6.6 uW to 11.0 uW
+with its switch loads, and its bias branch 2.5 uA; VBC moves 11 mV to
+20 mV over a cycle and VBN 0.1 mV. P2DAC now rises 0.3 ns to 1 ns after
+P2: integrator1's reference switches are held off by its 64 ns to 74 ns
+gate ramps, integrator2 has no switch that SEL drives (its P2D switch puts
+the Cs2 bottom plates on VCM), and the adder switches on P2 alone, its
+plates driven through the comparators' decision.
+
+``make probe`` on the committed circuit, alone on the machine, reads
+123.6 s for 20 cycles, 6.18 s a cycle at ss_cold (2026-12-24), against
+the 3.5 s working limit and 2 s aim: the third recorded attempt of this
+issue on the cycle cost, after the two stopped clock generators above, and
+the miss stays in ``signoff/pending`` as ``probe_cpu``. With ideal clock
+phases the landed circuit took 3.8 s a cycle (tool notes), so the clock
+generator alone cannot bring the cycle under 3.5 s.
+
 5 Quantizer
 ==========================================================================
 
@@ -1069,21 +1238,16 @@ below.
 Each later attempt, on the netlist now in ``spice/integrator1.sp``, read as
 follows at ss_hot (the schematic with its wire estimates reads 283.8 ns).
 
-============================================================  ========  =========
-Attempt                                                        wiring    settle
-============================================================  ========  =========
-spines beside their pins, ota1 rows stacked so that each        2.70 pF   329.4 ns
-fold node spans three adjacent rows, input pair beside the
-switches and the array, shared tracks
-centred rows, track pitch 0.5 to 0.8 um, spine gap 0.75 to      2.22 pF   318.7 ns
-1.2 um
-input pair pieces of six fingers in place of three              2.17 pF   319.0 ns
-ramp drivers beside the units                                   2.17 pF   312.9 ns
-DAC gates and ramp drivers in the middle of the unit rows,      2.28 pF   310.4 ns
-ramp capacitors between the two unit rows (kept)
-an empty track on either side of dacn, dacp, vgp, vgn, topp     2.35 pF   307.4 ns
-and topn (not kept)
-============================================================  ========  =========
+=========================================================================================================================================================  ========  =========
+Attempt                                                                                                                                                    wiring    settle
+=========================================================================================================================================================  ========  =========
+spines beside their pins, ota1 rows stacked so that each fold node spans three adjacent rows, input pair beside the switches and the array, shared tracks  2.70 pF   329.4 ns
+centred rows, track pitch 0.5 to 0.8 um, spine gap 0.75 to 1.2 um                                                                                          2.22 pF   318.7 ns
+input pair pieces of six fingers in place of three                                                                                                         2.17 pF   319.0 ns
+ramp drivers beside the units                                                                                                                              2.17 pF   312.9 ns
+DAC gates and ramp drivers in the middle of the unit rows, ramp capacitors between the two unit rows (kept)                                                2.28 pF   310.4 ns
+an empty track on either side of dacn, dacp, vgp, vgn, topp and topn (not kept)                                                                            2.35 pF   307.4 ns
+=========================================================================================================================================================  ========  =========
 
 The last attempt took dacn from 43 fF to 29 fF but made the block 35 um
 taller for 3 ns, so the layout stays at the one before it.

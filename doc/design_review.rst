@@ -7,7 +7,9 @@ had no part in it. They worked concrete cases through it and reported only
 faults they could show. A second review of the plan added cases C1 and C2.
 The table below gives each finding, its severity, the fix taken and the
 test or run that covers it. Where the covering part is not built yet, the
-finding names the part, and ``signoff/pending`` lists it.
+finding names the part; ``signoff/pending`` lists the rows, cells and
+faults of the specification that are not built or not met, and the
+findings left to a later issue are marked 'Not built yet' here.
 
 1 Findings
 ==========================================================================
@@ -156,9 +158,10 @@ The findings are listed in the order of the review, serious ones first.
 
 The first landed circuit was reviewed again by reading its netlists,
 benches, measurement code and documents, with short runs. Its findings are
-listed below. None of them is mended yet, so the last column names the
-test or run that is to cover each one; the rows they touch are in
-``signoff/pending`` where they miss.
+listed below. When they were first listed none of them was mended; the
+fix column of each now says how it stands, the last column names the test
+or run that covers it, and the rows they touch are in ``signoff/pending``
+where they miss.
 
 .. list-table::
    :header-rows: 1
@@ -324,15 +327,20 @@ not built yet where it comes with the later work on margins and layout.
        two of its runs this way, in about 3,700 whole-modulator cycles. A
        stopped run has no figures.
      - serious
-     - In progress. Traced: the NaN ends a Newton divergence in the
-       0.4 ns to 0.5 ns time step that crosses the threshold of the clock
-       input inverter in the middle of the bench's 1 ns CLK ramp. A chain
-       of fast gates (clock input, non-overlap NOR, P2 drivers, the
-       adder's bootstrap clocks) switches within that one step, and the
-       PSP model, which has no Newton limiting, lets the iterates run away
-       to NaN. The cause is to be removed there and the remedy judged by
-       its stop count over a fixed set, since one passing run shows only
-       that its path missed the divergence.
+     - Fixed in the bench, confirmed by the set. Traced (design notes,
+       section 4.12): the NaN ends a Newton divergence in the 0.4 ns to
+       0.5 ns time step that crosses the threshold of the clock input
+       inverter in the middle of the bench's 1 ns CLK ramp. A chain of
+       fast gates (clock input, non-overlap NOR, P2 drivers, the adder's
+       bootstrap clocks) switches within that one step, the first node
+       out of bounds is a gate's series node, and the PSP model, which
+       has no Newton limiting, lets the iterates run away to NaN, which
+       ngspice then carries into every retry. The harness now writes the
+       1 ns CLK and RST_N edges as ten straight segments, so no step
+       across an edge exceeds about 50 ps: 0 stops in 22 runs of 30 us at
+       tt and ff, 1.32 V and -40 C, against 4 of 6 at tt before, for
+       3.3 % more CPU. The clock generator's delay stages end in 1 ns
+       edges for the same reason (section 4.13).
      - In progress: the stop-rate set, which is the dc bench at tt and at
        ff, each at 1.32 V and -40 C, nominal, five mismatch samples and
        five more seeds, and the CI run of the final commit (design notes,
@@ -344,12 +352,19 @@ not built yet where it comes with the later work on margins and layout.
        1.32 V and -40 C the non-overlap is 4.70 ns and P2DAC 11.7 ns after
        the P1 fall.
      - serious
-     - In progress. A new clock generator with one bias-referenced delay
-       stage and one regenerative squarer per delay, so that no slow ramp
-       reaches a gate and the delays spread little over the corners.
-     - In progress: ``make probe`` at ss_cold and the CPU table of the
-       final CI run (``probe_cpu``); the ``clockgen`` bench at the
-       crossings (``crossing_clockgen_cold``).
+     - Partly fixed. One bias-referenced delay stage per delay (a MIM
+       ramp discharged by a copy of the clock's own bias branch) ending in
+       a regenerative squarer and two 1 ns stages: 79 PSP devices against
+       94, 13 to 18 gate edges in series on a CLK edge against 33 to 37,
+       20 % fewer Newton iterations a cycle. ``make probe`` reads 6.18 s a
+       cycle at ss_cold alone, still over the 3.5 s limit, and stays in
+       ``signoff/pending`` as ``probe_cpu``; two faster-edged stages
+       stopped at their threshold crossings (design notes, section 4.13).
+       Every clock figure is met at ff, 1.32 V and -40 C.
+     - ``make probe`` at ss_cold and the CPU table of the final CI run
+       (``probe_cpu``, open); the ``clockgen`` bench at the four corners
+       and nine crossings with IBIAS at 4.5, 5.0 and 5.5 uA (design
+       notes, section 4.13).
    * - R28
      - With the OTA outputs held by a servo, vds - vdsat reads -53 mV for
        XMPC at 0.75 V at ss_hot and -13 mV for the sink XMN at rest at
@@ -482,9 +497,11 @@ not built yet where it comes with the later work on margins and layout.
        open before the virtual-ground switches and the end of integration
        has no bottom-plate order.
      - minor
-     - In progress. P2DAC falls after P2 in the new clock generator.
-     - In progress: the ``clockgen`` bench at the four corners and at the
-       crossings, with IBIAS at 4.5 uA and 5.5 uA.
+     - Fixed. P2DAC falls 11.4 ns or more after P2, and P1 rises only
+       after P2DAC has fallen.
+     - The ``clockgen`` bench at the four corners and nine crossings with
+       IBIAS at 4.5, 5.0 and 5.5 uA (``p2dac_fall_ns``,
+       ``p2dac_to_p1_ns``; design notes, section 4.13).
 
 4 Findings on the changed plan
 ==========================================================================
@@ -509,12 +526,14 @@ review gave them no severity.
        summing node sits on about 0.1 pF, where the pairs' gate charge
        takes about 75 % of the signal against 20 % of the threshold.
      - not graded
-     - In progress. The comparators latch at the p1 fall with the adder
-       plates driven, at least 1 ns after every p1 sampling switch opens.
-       The kickback is kept off at its source (R30).
-     - In progress: the ``clockgen`` bench at the four corners and at the
-       crossings, with IBIAS at 4.5 uA and 5.5 uA. The kickback is left
-       to the comparator bench of R30, not built yet.
+     - Partly fixed. LATCH rises with the P1D fall, 7.6 ns or more after
+       P1 has passed a tenth of the supply and 7.5 ns or more before the
+       P2 rise, with the adder plates driven (they switch on P2 alone).
+       Keeping the kickback off at its source (R30) is not built yet.
+     - The ``clockgen`` bench at the four corners and nine crossings with
+       IBIAS at 4.5, 5.0 and 5.5 uA (``latch_after_p1_off_ns``,
+       ``latch_to_p2_ns``); the kickback is left to the comparator bench
+       of R30, not built yet.
    * - P2
      - A single bias-referenced stage that reaches the next gate's
        threshold in td has an edge of about 2 td (6 ns to 10 ns here),
@@ -522,10 +541,11 @@ review gave them no severity.
        section 4.10). Its delay scales as VDD/IBIAS, 0.74 of its ff_hot
        value at 1.08 V with IBIAS 10 % high.
      - not graded
-     - In progress. Each stage ends in a regenerative squarer, and the
-       minimum delays are met at 1.08 V with IBIAS 10 % high.
-     - In progress: the ``clockgen`` bench at the four corners and at the
-       crossings, with IBIAS at 4.5 uA and 5.5 uA.
+     - Fixed. Each stage ends in a regenerative squarer and two 1 ns
+       stages, and the minimum delays are met at 1.08 V with IBIAS 10 %
+       high (non-overlap 11.9 ns or more at every corner and current).
+     - The ``clockgen`` bench at the four corners and nine crossings with
+       IBIAS at 4.5, 5.0 and 5.5 uA (design notes, section 4.13).
    * - P3
      - A referenced fold node mends only the NMOS side of R28. XMPC is
        the device at -53 mV at ss_hot, and at 1.08 V the PMOS source and
