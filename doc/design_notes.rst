@@ -812,9 +812,10 @@ The clock generator of section 4.11 sets off 33 gate edges in series on a
 CLK rise and 37 on a fall, and its chains take two thirds of a cycle's
 Newton iterations (design review, R27). Each delay is now one stage: a MIM
 ramp discharged by a copy of the clock's own 2.5 uA bias branch (VBC, kept
-apart from the OTAs' lines), ending in a squarer, so the delays scale as
-VDD/IBIAS. Attempts, each run as ``make probe`` (20 cycles at ss_cold)
-and where it went through as the dc bench at tt, 1.32 V and -40 C:
+apart from the OTAs' lines), ending in a squarer, so the delays scale
+mostly as VDD/IBIAS. Attempts, each run as ``make probe`` (20 cycles at
+ss_cold) and where it went through as whole-modulator runs at the cold
+crossings:
 
 1. A fast squarer (a minimum inverter with an NMOS feedback onto the
    ramp). The clock bench met every timing figure at the four corners and
@@ -833,13 +834,12 @@ and where it went through as the dc bench at tt, 1.32 V and -40 C:
    took some nanoseconds, the step grew to 1.9 ns, and the P2D gate and
    the P1 path switched inside it (first out of bounds: the series nodes
    of the P2D and P1 NAND gates, at 3.6 V and -8.2 V). Not kept.
-3. The weak squarer followed by two more weak stages, so that the edge
-   leaving the stage takes about 1 ns and every node on the way carries a
-   MIM load that the step control sees. The probe ran its 20 cycles and
-   the dc bench at tt, 1.32 V and -40 C ran its nominal run and samples
-   1 and 2 to 12 us. Run side by side with the clock generator of section
-   4.11, the probe took 58,719 Newton iterations and 13,643 time points
-   against 73,271 and 15,901 (-20 %). Kept.
+3. The weak squarer with its feedback, followed by two more weak stages,
+   so that the edge leaving the stage takes about 1 ns. The probe ran its
+   20 cycles and the dc bench at tt, 1.32 V and -40 C its nominal run and
+   samples 1 and 2 to 12 us. Run side by side with the clock generator of
+   section 4.11, the probe took 58,719 Newton iterations and 13,643 time
+   points against 73,271 and 15,901 (-20 %).
 4. With P2D and P2DAC both taken from the delay's edge at two gate
    thresholds, P1 could rise before P2DAC had fallen: a start-up deck
    (supply ramped over 5 us, IBIAS present or ramped over 20 us) read an
@@ -848,33 +848,52 @@ and where it went through as the dc bench at tt, 1.32 V and -40 C:
    deck reads at most 9 mV of overlap of P1 and P2 and at most 35 mV of
    P1 or P1D with P2DAC, and 0.11 V of P1D with P2D while the supply
    passes 0.36 V, below any switch's threshold; the delayed copies are
-   gated by their phases, so they hold the order while the bias
-   settles. The clock generator has 79 PSP devices, against the plan's
-   budget of about 60, and 13 to 18 gate edges in series on a CLK edge,
-   counting each ramp, against about a dozen.
+   gated by their phases, so they hold the order while the bias settles.
+   This circuit (attempts 3 and 4, commit d71b286) then stopped twice:
+   ``make accuracy``'s run at ss_cold at 2.85357 us and the dc run at
+   ss_cold of a CI run of that commit at 15.3536 us (that CI run was
+   stopped there by hand). Traced at the first, the steps grew along the
+   wait stage's ramp from 0.13 ns to 1.12 ns, and in the next step of
+   1.59 ns the wait stage's ramp and squarer output stood at -0.66 V and
+   1.68 V in pass 3, the feedback loop between them, before the P2
+   cascade (its NAND at -3.35 V, the adder's bootstrap pull-down nodes at
+   -5.6 V) ran away to NaN. Not kept.
+5. The same without the feedback device: the squarer is three weak
+   inverters with MIM loads, the first of which turns the ramp's
+   0.1 V/ns into an edge of about 1 ns. Run from the decks of attempt 4's
+   stops and of its CI run, with only the delay stage changed (2026-12-24,
+   ``build/stop`` on the machine that ran them): the accuracy deck at
+   ss_cold through its 40 cycles, the dc bench at tt, 1.32 V and -40 C
+   (nominal and sample 1) and at ff there (nominal) to 25 us, and the dc
+   and sine decks at ss_cold, the dc at ss_hot and the sine at tt to
+   30 us, about 300 cycles, with no stop. Kept. The stop-rate set of
+   section 4.14 judges it.
 
-The ``clockgen`` bench (``signoff sim benches/crossings.toml clockgen``,
-schematic, 2026-12-24) with IBIAS at 4.5, 5.0 and 5.5 uA reads, worst over
-the three currents:
+The clock generator has 76 PSP devices, against the plan's budget of
+about 60, and 13 to 18 gate edges in series on a CLK edge, counting each
+ramp and each squarer stage, against about a dozen. The ``clockgen``
+bench (``signoff sim benches/crossings.toml clockgen``, schematic,
+2026-12-24) with IBIAS at 4.5, 5.0 and 5.5 uA reads, worst over the three
+currents:
 
 =============  =======  ======  ======  =========  ==========  =======  =======  ======
 Corner         overlap  p1d     p2d     p2dac      window      dac-p1   latch    latch
-                                        after p2                         after    to p2
-                                                                         p1 off
+                                        after p2                        after    to p2
+                                                                        p1 off
 =============  =======  ======  ======  =========  ==========  =======  =======  ======
-tt             14.08    8.88    13.59   13.27      365.94      0.80     9.20     9.36
-ss_cold        16.42    10.21   15.62   15.09      361.71      1.32     10.69    10.05
-ss_hot         17.16    11.00   16.36   15.83      360.75      1.32     11.51    9.79
-ff_hot         12.58    8.02    12.24   12.03      368.62      0.56     8.23     8.74
-ss_cold_high   15.35    9.51    14.89   14.61      363.27      0.74     9.80     11.02
-ff_hot_low     12.44    8.04    11.95   11.62      369.29      0.82     8.34     7.56
-ff_cold        11.97    7.48    11.65   11.46      369.48      0.51     7.67     8.80
-ss_bcs         14.80    9.54    14.01   13.49      365.31      1.31     10.04    7.95
-ff_wcs         14.66    9.20    14.31   14.08      364.64      0.57     9.41     10.68
-sf_cold        13.69    8.62    13.08   12.66      367.20      1.02     8.94     8.42
-fs_cold        14.14    8.80    13.49   13.07      365.48      1.05     9.23     8.97
-sf_hot         14.15    8.99    13.74   13.48      365.89      0.65     9.22     9.65
-fs_hot         14.67    9.23    14.23   13.95      364.56      0.71     9.53     10.26
+tt             14.18    8.90    13.69   13.37      366.17      0.81     9.22     9.45
+ss_cold        16.43    10.15   15.64   15.10      362.69      1.32     10.63    10.14
+ss_hot         17.20    10.96   16.40   15.87      361.33      1.33     11.48    9.89
+ff_hot         12.96    8.22    12.62   12.41      368.14      0.56     8.42     9.04
+ss_cold_high   15.45    9.54    14.98   14.71      363.61      0.74     9.83     11.05
+ff_hot_low     12.63    8.10    12.13   11.80      369.20      0.82     8.40     7.74
+ff_cold        12.15    7.57    11.83   11.62      369.51      0.52     7.75     8.86
+ss_bcs         14.80    9.49    14.01   13.49      365.87      1.31     9.99     8.01
+ff_wcs         15.14    9.44    14.79   14.55      364.00      0.57     9.65     11.06
+sf_cold        13.71    8.59    13.10   12.69      367.63      1.02     8.91     8.46
+fs_cold        14.18    8.78    13.53   13.12      366.45      1.05     9.21     9.04
+sf_hot         14.34    9.07    13.94   13.68      365.81      0.66     9.30     9.79
+fs_hot         14.95    9.35    14.52   14.23      364.42      0.71     9.65     10.49
 required       >= 5     >= 3    >= 3    > 0        >= 355      > 0      >= 1     >= 6
 =============  =======  ======  ======  =========  ==========  =======  =======  ======
 
@@ -885,21 +904,22 @@ fall, "dac-p1" the P1 rise after the P2DAC fall, and the latch columns
 the LATCH rise after P1 has passed a tenth of the supply (design review,
 P1) and before the P2 rise, where the DWA takes T. Every figure is met at
 every corner and current, ff_cold included (``crossing_clockgen_cold``
-leaves the pending list). The clock generator draws 6.6 uW to 11.0 uW
-with its switch loads, and its bias branch 2.5 uA; VBC moves 11 mV to
-20 mV over a cycle and VBN 0.1 mV. P2DAC now rises 0.3 ns to 1 ns after
-P2: integrator1's reference switches are held off by its 64 ns to 74 ns
-gate ramps, integrator2 has no switch that SEL drives (its P2D switch puts
-the Cs2 bottom plates on VCM), and the adder switches on P2 alone, its
-plates driven through the comparators' decision.
+leaves the pending list). The clock generator draws 6.4 uW to 10.8 uW
+with its switch loads, and its bias branch 2.5 uA; VBC moves 10 mV to
+21 mV over a cycle and VBN 0.1 mV; no ramp node leaves the rails by more
+than 3.1 mV. P2DAC now rises 0.3 ns to 1 ns after P2: integrator1's
+reference switches are held off by its 64 ns to 74 ns gate ramps,
+integrator2 has no switch that SEL drives (its P2D switch puts the Cs2
+bottom plates on VCM), and the adder switches on P2 alone, its plates
+driven through the comparators' decision.
 
 ``make probe`` on the committed circuit, alone on the machine, reads
-123.6 s for 20 cycles, 6.18 s a cycle at ss_cold (2026-12-24), against
-the 3.5 s working limit and 2 s aim: the third recorded attempt of this
-issue on the cycle cost, after the two stopped clock generators above, and
-the miss stays in ``signoff/pending`` as ``probe_cpu``. With ideal clock
-phases the landed circuit took 3.8 s a cycle (tool notes), so the clock
-generator alone cannot bring the cycle under 3.5 s.
+126.7 s for 20 cycles, 6.33 s a cycle at ss_cold (2026-12-24), against
+the 3.5 s working limit and 2 s aim; attempt 3 read 6.18 s the same way.
+This is the third recorded attempt of this issue on the cycle cost that
+runs, and the miss stays in ``signoff/pending`` as ``probe_cpu``. With
+ideal clock phases the landed circuit took 3.8 s a cycle (tool notes),
+so the clock generator alone cannot bring the cycle under 3.5 s.
 
 5 Quantizer
 ==========================================================================

@@ -354,12 +354,12 @@ not built yet where it comes with the later work on margins and layout.
      - serious
      - Partly fixed. One bias-referenced delay stage per delay (a MIM
        ramp discharged by a copy of the clock's own bias branch) ending in
-       a regenerative squarer and two 1 ns stages: 79 PSP devices against
-       94, 13 to 18 gate edges in series on a CLK edge against 33 to 37,
-       20 % fewer Newton iterations a cycle. ``make probe`` reads 6.18 s a
-       cycle at ss_cold alone, still over the 3.5 s limit, and stays in
-       ``signoff/pending`` as ``probe_cpu``; two faster-edged stages
-       stopped at their threshold crossings (design notes, section 4.13).
+       a squarer of three weak stages with 1 ns edges: 76 PSP devices
+       against 94, 13 to 18 gate edges in series on a CLK edge against 33
+       to 37. ``make probe`` reads 6.33 s a cycle at ss_cold alone, still
+       over the 3.5 s limit, and stays in ``signoff/pending`` as
+       ``probe_cpu``; four faster-edged or regenerative stages stopped at
+       their threshold crossings (design notes, section 4.13).
        Every clock figure is met at ff, 1.32 V and -40 C.
      - ``make probe`` at ss_cold and the CPU table of the final CI run
        (``probe_cpu``, open); the ``clockgen`` bench at the four corners
@@ -497,7 +497,7 @@ not built yet where it comes with the later work on margins and layout.
        open before the virtual-ground switches and the end of integration
        has no bottom-plate order.
      - minor
-     - Fixed. P2DAC falls 11.4 ns or more after P2, and P1 rises only
+     - Fixed. P2DAC falls 11.6 ns or more after P2, and P1 rises only
        after P2DAC has fallen.
      - The ``clockgen`` bench at the four corners and nine crossings with
        IBIAS at 4.5, 5.0 and 5.5 uA (``p2dac_fall_ns``,
@@ -526,8 +526,8 @@ review gave them no severity.
        summing node sits on about 0.1 pF, where the pairs' gate charge
        takes about 75 % of the signal against 20 % of the threshold.
      - not graded
-     - Partly fixed. LATCH rises with the P1D fall, 7.6 ns or more after
-       P1 has passed a tenth of the supply and 7.5 ns or more before the
+     - Partly fixed. LATCH rises with the P1D fall, 7.7 ns or more after
+       P1 has passed a tenth of the supply and 7.7 ns or more before the
        P2 rise, with the adder plates driven (they switch on P2 alone).
        Keeping the kickback off at its source (R30) is not built yet.
      - The ``clockgen`` bench at the four corners and nine crossings with
@@ -541,9 +541,14 @@ review gave them no severity.
        section 4.10). Its delay scales as VDD/IBIAS, 0.74 of its ff_hot
        value at 1.08 V with IBIAS 10 % high.
      - not graded
-     - Fixed. Each stage ends in a regenerative squarer and two 1 ns
-       stages, and the minimum delays are met at 1.08 V with IBIAS 10 %
-       high (non-overlap 11.9 ns or more at every corner and current).
+     - Partly fixed. Each stage ends in a squarer of three weak stages
+       with MIM loads, so no edge slower than about 1 ns reaches a logic
+       gate, and the minimum delays are met at 1.08 V with IBIAS 10 %
+       high (non-overlap 12.1 ns or more at every corner and current).
+       The squarer is not regenerative: every regenerative squarer tried
+       switched inside one time step and stopped the whole-modulator runs
+       (design notes, section 4.13), so the first weak inverter carries
+       some crowbar current while the ramp passes its threshold.
      - The ``clockgen`` bench at the four corners and nine crossings with
        IBIAS at 4.5, 5.0 and 5.5 uA (design notes, section 4.13).
    * - P3

@@ -2,9 +2,9 @@
 * clockgen.sp  non-overlapping clock phases with delayed copies
 * ==========================================================================
 * Each delay is one stage: a capacitor discharged by a copy of the clock
-* bias current VBC, ending in a regenerative squarer, so the delays scale
-* as VDD/IBIAS and no slow ramp reaches a logic gate (design notes,
-* section 4.10). Each phase waits for the other's delayed copy through its
+* bias current VBC, ending in a squarer of three weak stages, so the delays
+* scale mostly as VDD/IBIAS and no slow ramp reaches a logic gate (design
+* notes, sections 4.10 and 4.13). Each phase waits for the other's delayed copy through its
 * set gate, so with no bias current the delays never end and the phases
 * stop in order rather than overlap.
 
@@ -17,26 +17,27 @@ XMP OUT IN VDD VDD sg13_lv_pmos w={wp} l=0.13u
 * Delay stage: OUT rises a delay after IN rises and falls as IN falls
 * While IN is low the ramp node is held at VDD against the VBC copy. When
 * IN rises, the copy discharges the ramp capacitor, and the delay is
-* C (VDD - Vtrip) / I, about C VDD / 2I. The squarer is a weak inverter into
-* a MIM load, the fast-edge stage of the clock generator before (design
-* notes, section 4.11): once it starts to switch, its output turns on a
-* feedback device that pulls the ramp down at once. Two more such stages
-* follow, so the edge that leaves the stage takes about 1 ns and every node
-* on the way carries a capacitor that the simulator's step control sees.
-* A fast inverter as the squarer, or a single weak one, let the step grow
-* to 1 ns to 2 ns along the quiet ramp, and the gates after it switched
-* inside that one step, where the Newton iteration ran away (design notes,
-* section 4.12). The copy has no switch: a switch at its drain swung the
-* drain from ground on every start and kicked VBC by 27 mV, which doubled
-* the current of a copy in weak inversion.
+* C (VDD - Vtrip) / I, about C VDD / 2I, plus about 2 ns of the squarer.
+* The squarer is three weak inverters, each into a MIM load, the fast-edge
+* stage of the clock generator before (design notes, section 4.11): the
+* first has a gain of some tens, so the ramp's 0.1 V/ns leaves it as an
+* edge of about 1 ns, which the next two sharpen, and every node on the way
+* carries a capacitor that the simulator's step control sees. A fast
+* inverter as the squarer, or a weak one with a feedback device onto the
+* ramp, switched, with the gates after it, inside one time step at the end
+* of the quiet ramp, where the Newton iteration ran away (design notes,
+* section 4.13); the feedback is therefore left out, at the cost of some
+* crowbar current in the first inverter while the ramp passes its
+* threshold. The copy has no switch: a switch at its drain swung the drain
+* from ground on every start and kicked VBC by 27 mV, which doubled the
+* current of a copy in weak inversion.
 .subckt clockgen_delay IN OUT VBC VDD VSS cw=3u
-XMR  ramp IN   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u       $ holds the ramp at VDD against 2.5 uA, beats XMF
+XMR  ramp IN   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u       $ holds the ramp at VDD against 2.5 uA
 XMC  ramp VBC  VSS  VSS sg13_lv_nmos w=1u l=4u            $ copy of the clock bias diode, 2.5 uA in strong inversion
 XCR  ramp VSS  cap_cmim w={cw} l={cw}                     $ sets the delay, several times the node's own capacitance
 XMQN sq   ramp VSS  VSS sg13_lv_nmos w=0.3u l=0.5u        $ weak squarer, about 40 uA into its load
 XMQP sq   ramp VDD  VDD sg13_lv_pmos w=0.6u l=0.5u        $ twice the NMOS, rise near fall
 XCQ  sq   VSS  cap_cmim w=4.4u l=4.4u                     $ 30 fF: about 1 ns edges, ten times the channel charge
-XMF  ramp sq   VSS  VSS sg13_lv_nmos w=0.3u l=0.5u        $ positive feedback, tens of uA against 2.5 uA
 XM2N sqb  sq   VSS  VSS sg13_lv_nmos w=0.3u l=0.5u        $ as the squarer, sharpens its edge
 XM2P sqb  sq   VDD  VDD sg13_lv_pmos w=0.6u l=0.5u
 XC2  sqb  VSS  cap_cmim w=4.4u l=4.4u                     $ 30 fF, as the squarer
