@@ -160,8 +160,10 @@ crossings: build/dwa build/layout/integrator1.gds $(VENV_READY)
 spectrum: $(VENV_READY)
 	$(PYTHON) python/plot_spectrum.py build/sim doc/spectrum.png
 
+# RUN names the run in the tables, for example RUN="CI run of b090fac"
+RUN ?= sign-off run in build/signoff
 datasheet: $(VENV_READY)
-	$(PYTHON) python/datasheet.py build/signoff/modulator doc/results.rst build/signoff/integrator1
+	$(PYTHON) python/datasheet.py "$(RUN)" doc/results.rst $(DATASHEET_RUNS)
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
