@@ -18,7 +18,7 @@ Vcm     vcm 0 0.6
 Ibias   0 ibias 5u
 Rbias   ibias 0 10meg
 Cbias   ibias 0 1p
-Xbias   ibias vbp vbpc vbn vbc vdd 0 bias
+Xbias   ibias vbp vbpc vbn vdd 0 bias
 
 * ==========================================================================
 * One half of each OTA at its integrating-phase operating point

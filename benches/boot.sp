@@ -35,7 +35,7 @@ Rsel0   sel_s sel0 50
 * ==========================================================================
 * Devices under test
 * ==========================================================================
-Xbias   ibias vbp vbpc vbn vbc vdd 0 bias
+Xbias   ibias vbp vbpc vbn vdd 0 bias
 Xint    inp inn vrefp vrefn vcmi vcm sel3 sel2 sel1 sel0 p1 p1b p1d p1db p2 p2b p2dac
 +       rst rstb x1p x1n x1p x1n vbp vbpc vbn vdd 0 integrator1
 Xadd    inp inn x1p x1n vcm vcm vcm p1 p1b p1d p1db p2 p2b sump sumn vdd 0 adder

@@ -35,7 +35,7 @@ Rsel0   sel0_s sel0 50
 * ==========================================================================
 * Device under test with the Tian probe between OUT and FB
 * ==========================================================================
-Xbias   ibias vbp vbpc vbn vbc vdd 0 bias
+Xbias   ibias vbp vbpc vbn vdd 0 bias
 X1      inp inn vrefp vrefn vcmi vcm sel3 sel2 sel1 sel0 p1 p1b p1d p1db p2 p2b p2dac
 +       rst rstb outp outn fbp fbn vbp vbpc vbn vdd 0 integrator1
 

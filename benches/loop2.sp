@@ -24,7 +24,7 @@ Rinn    inn_s inn 1k
 * ==========================================================================
 * Device under test with the Tian probe between OUT and FB
 * ==========================================================================
-Xbias   ibias vbp vbpc vbn vbc vdd 0 bias
+Xbias   ibias vbp vbpc vbn vdd 0 bias
 X1      inp inn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db rst rstb outp outn fbp fbn
 +       vbp vbpc vbn vdd 0 integrator2
 

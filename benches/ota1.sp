@@ -17,7 +17,7 @@ Vcmi    vcmi 0 0.3
 Ibias   0 ibias 5u
 Rbias   ibias 0 10meg
 Cbias   ibias 0 1p
-Xbias   ibias vbp vbpc vbn vbc vdd 0 bias
+Xbias   ibias vbp vbpc vbn vdd 0 bias
 
 * ==========================================================================
 * OTA held in p2, with DC servos

@@ -1,13 +1,11 @@
 * ==========================================================================
-* bias.sp  current mirrors and cascode biases for both OTAs and the clock
+* bias.sp  current mirrors and cascode biases for both OTAs
 * ==========================================================================
 * The PMOS unit (w=16u l=2u) carries 5 uA at VBP, and the OTA tails, sources
 * and booster loads are built from it. VBN comes from a replica of the OTA
-* sinks at 2.5 uA and is also the CMFB reference. VBC is the clock
-* generator's own copy of the sink reference, so that the edges of its delay
-* stages stay off the OTAs' lines (design review R22).
+* sinks at 2.5 uA and is also the CMFB reference.
 
-.subckt bias IBIAS VBP VBPC VBN VBC VDD VSS
+.subckt bias IBIAS VBP VBPC VBN VDD VSS
 
 * pin diodes and cascoded copy to the PMOS reference
 XMN0  IBIAS IBIAS pinlow VSS sg13_lv_nmos w=6u l=2u ng=2  $ unit, stacked so the copy sees equal drain voltage
@@ -25,14 +23,9 @@ XMN5  VBPC  VBN   VSS  VSS  sg13_lv_nmos w=1.5u l=4u      $ half of XMN4, 1.25 u
 XMP3  psrc  VBPC  VDD  VDD  sg13_lv_pmos w=0.6u l=2u      $ sets the source drain replica near 0.18 V
 XMP4  VBPC  VBPC  psrc psrc sg13_lv_pmos w=2u l=0.5u      $ cascode replica at 1.25 uA
 
-* clock delay reference, its own branch
-XMP5  VBC   VBP   VDD  VDD  sg13_lv_pmos w=8u l=2u        $ half unit, 2.5 uA
-XMN6  VBC   VBC   VSS  VSS  sg13_lv_nmos w=1u l=4u        $ strong inversion, so a kick of some mV moves the copies little
-
 * wire estimate
 C1 VBP  VSS 10f
 C2 VBPC VSS 10f
 C3 VBN  VSS 10f
-C4 VBC  VSS 10f
 
 .ends bias

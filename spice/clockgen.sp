@@ -2,7 +2,7 @@
 * clockgen.sp  non-overlapping clock phases with delayed copies
 * ==========================================================================
 * Each delay is one stage: a capacitor discharged by a copy of the clock
-* bias current VBC, ending in a squarer of three weak stages, so the delays
+* bias current, ending in a squarer of three weak stages, so the delays
 * scale mostly as VDD/IBIAS and no slow ramp reaches a logic gate (design
 * notes, sections 4.10 and 4.13). Each phase waits for the other's delayed copy through its
 * set gate, so with no bias current the delays never end and the phases
@@ -72,7 +72,7 @@ XMNB stack1 B stack2 VSS sg13_lv_nmos w=1.5u l=0.13u
 XMNC stack2 C VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 .ends clockgen_nand3
 
-.subckt clockgen CLK RST_N VBC P1 P1B P1D P1DB P2 P2B P2D P2DB P2DAC LATCH RST RSTB VDD VSS
+.subckt clockgen CLK RST_N VBP P1 P1B P1D P1DB P2 P2B P2D P2DB P2DAC LATCH RST RSTB VDD VSS
 
 * Clock input
 XICB CLK  clkb VDD VSS clockgen_inv
@@ -88,10 +88,10 @@ XNB clkb p1w P1DB p2b_i VDD VSS clockgen_nand3
 * Phase 1
 XDP1  p1b_i  P1     VDD VSS clockgen_inv wn=2u wp=4u       $ 100 fF of switch gates
 XDQ1  P1     P1B    VDD VSS clockgen_inv wn=1u wp=2u
-XA    p1b_i  p1da   VBC VDD VSS clockgen_delay cw=3.1u     $ 14 fF: P1D falls 7.4 ns or more after P1
+XA    p1b_i  p1da   vbc VDD VSS clockgen_delay cw=3.1u     $ 14 fF: P1D falls 7.4 ns or more after P1
 XDP1D p1da   p1b_i  P1D VDD VSS clockgen_nand2 wn=4u wp=4u $ bootstraps and CMOS switches; high whenever P1 is
 XDQ1D P1D    P1DB   VDD VSS clockgen_inv wn=2u wp=4u
-XW    p1b_i  p1w    VBC VDD VSS clockgen_delay cw=5.8u     $ 50 fF: P2 rises 12 ns or more after P1 falls
+XW    p1b_i  p1w    vbc VDD VSS clockgen_delay cw=5.8u     $ 50 fF: P2 rises 12 ns or more after P1 falls
 
 * Comparator clock
 * LATCH rises as P1D falls, some nanoseconds after every p1 sampling switch
@@ -101,7 +101,7 @@ XL1   P1D    LATCH  VDD VSS clockgen_inv wn=1u wp=2u       $ one buffer in the f
 * Phase 2
 XDP2  p2b_i  P2     VDD VSS clockgen_inv wn=3u wp=6u       $ adder and integrator switches, 0.3 pF
 XDQ2  P2     P2B    VDD VSS clockgen_inv wn=3u wp=6u
-XC    p2b_i  p2dc   VBC VDD VSS clockgen_delay cw=4.5u     $ 30 fF: P2DAC falls 11 ns or more after P2
+XC    p2b_i  p2dc   vbc VDD VSS clockgen_delay cw=4.5u     $ 30 fF: P2DAC falls 11 ns or more after P2
 XDP2D p2dc   p2b_i  dacb P2D VDD VSS clockgen_nand3        $ high whenever P2 or P2DAC is
 XDQ2D P2D    P2DB   VDD VSS clockgen_inv wn=1u wp=2u
 
@@ -122,8 +122,15 @@ XNDB  P2DAC  dacb   VDD VSS clockgen_inv                   $ holds P2D, and so P
 XR1   RST_N  RST    VDD VSS clockgen_inv wn=1u wp=2u
 XR2   RST    RSTB   VDD VSS clockgen_inv wn=1u wp=2u
 
-* Clock bias decoupling
-XCB   VBC    VSS    cap_cmim w=18.3u l=18.3u               $ 0.5 pF against the copies' kicks
+* Clock bias
+* The delay stages' own branch from the PMOS unit's gate VBP, so that their
+* edges stay off the OTAs' lines (design review R22); in the bias cell it
+* changed the block benches' matrices, and the loop benches' common-mode
+* runs stopped at their first step (design notes, section 4.13).
+XMP5  vbc    VBP    VDD VDD sg13_lv_pmos w=8u l=2u         $ half PMOS unit, 2.5 uA
+XMN6  vbc    vbc    VSS VSS sg13_lv_nmos w=1u l=4u         $ strong inversion, so a kick of some mV moves the copies little
+XCB   vbc    VSS    cap_cmim w=18.3u l=18.3u               $ 0.5 pF against the copies' kicks
+CWB   vbc    VSS    10f                                    $ wire estimate
 
 * Wire estimates
 CWP1  P1    VSS 10f                                        $ wire estimate

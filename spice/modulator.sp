@@ -5,8 +5,8 @@
 .subckt modulator INP INN VREFP VREFN VCM VCMI IBIAS CLK RST_N T3 T2 T1 T0 VDD VSS
 
 * clocks, reset and bias
-XCLK  CLK RST_N vbc p1 p1b p1d p1db p2 p2b p2d p2db p2dac latch rst rstb VDD VSS clockgen
-XBIAS IBIAS vbp vbpc vbn vbc VDD VSS bias
+XCLK  CLK RST_N vbp p1 p1b p1d p1db p2 p2b p2d p2db p2dac latch rst rstb VDD VSS clockgen
+XBIAS IBIAS vbp vbpc vbn VDD VSS bias
 
 * loop filter
 XINT1 INP INN VREFP VREFN VCMI VCM sel3 sel2 sel1 sel0 p1 p1b p1d p1db p2 p2b p2dac rst rstb

@@ -28,9 +28,9 @@ RRST rst_source rst_n 50
 IIB 0 ibias {ibias}
 RIB ibias 0 10meg
 CIB ibias 0 1p
-XBIAS ibias vbp vbpc vbn vbc vddb 0 bias
+XBIAS ibias vbp vbpc vbn vddb 0 bias
 
-XDUT clk rst_n vbc p1 p1b p1d p1db p2 p2b p2d p2db p2dac latch rst rstb vdd 0 clockgen
+XDUT clk rst_n vbp p1 p1b p1d p1db p2 p2b p2d p2db p2dac latch rst rstb vdd 0 clockgen
 
 * Switch loads
 * p1: 8 top-plate NMOS. p1d, p1db: 4 bootstraps and 12 CMOS switches.
@@ -79,11 +79,11 @@ meas tran rc_min min v(xdut.xc.ramp) from=1.5u to=3.2u
 meas tran ra_max max v(xdut.xa.ramp) from=1.5u to=3.2u
 meas tran rw_max max v(xdut.xw.ramp) from=1.5u to=3.2u
 meas tran rc_max max v(xdut.xc.ramp) from=1.5u to=3.2u
-* the clock's bias line and the OTAs' sink reference over a cycle
-meas tran vbc_min min v(vbc) from=1.5625u to=2.34375u
-meas tran vbc_max max v(vbc) from=1.5625u to=2.34375u
-meas tran vbn_min min v(vbn) from=1.5625u to=2.34375u
-meas tran vbn_max max v(vbn) from=1.5625u to=2.34375u
+* the clock's bias line and the PMOS unit's gate, which feeds it, over a cycle
+meas tran vbc_min min v(xdut.vbc) from=1.5625u to=2.34375u
+meas tran vbc_max max v(xdut.vbc) from=1.5625u to=2.34375u
+meas tran vbp_min min v(vbp) from=1.5625u to=2.34375u
+meas tran vbp_max max v(vbp) from=1.5625u to=2.34375u
 * P2DAC falls after P2 (design review R37); the first integrator's window
 * runs from the P2DAC rise to the P2 fall (at least 355 ns); the DWA takes
 * T on the P2 rise, at least 6 ns after LATCH at ss_cold; P1 and P1D rise
@@ -109,7 +109,7 @@ let p2dac_reset_mv = 1e3 * p2dac_reset_max
 let slow_under_mv = -1e3 * min(min(ra_min, rw_min), rc_min)
 let slow_over_mv = 1e3 * (max(max(ra_max, rw_max), rc_max) - vddc)
 let vbc_kick_mv = 1e3 * (vbc_max - vbc_min)
-let vbn_kick_mv = 1e3 * (vbn_max - vbn_min)
-print nonoverlap_ns gap_after_p1_ns gap_after_p2_ns p1d_gap_ns p1d_delay_ns p2d_delay_ns p2dac_delay_ns p2dac_fall_ns int1_window_ns p2dac_to_p1d_ns p2dac_to_p1_ns latch_delay_ns latch_after_p1_off_ns latch_to_p2_ns latch_width_ns power_uw bias_power_uw p2dac_reset_mv slow_under_mv slow_over_mv vbc_kick_mv vbn_kick_mv
+let vbp_kick_mv = 1e3 * (vbp_max - vbp_min)
+print nonoverlap_ns gap_after_p1_ns gap_after_p2_ns p1d_gap_ns p1d_delay_ns p2d_delay_ns p2dac_delay_ns p2dac_fall_ns int1_window_ns p2dac_to_p1d_ns p2dac_to_p1_ns latch_delay_ns latch_after_p1_off_ns latch_to_p2_ns latch_width_ns power_uw bias_power_uw p2dac_reset_mv slow_under_mv slow_over_mv vbc_kick_mv vbp_kick_mv
 .endc
 .end
