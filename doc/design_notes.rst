@@ -869,6 +869,27 @@ crossings:
    30 us, about 300 cycles, with no stop. Kept. The stop-rate set of
    section 4.14 judges it.
 
+6. With the clock's 2.5 uA branch in the bias cell, every block bench
+   that includes that cell simulated a changed matrix, and in a CI run of
+   commit b090fac (2026-12-24, stopped by hand once this was seen) the
+   loop benches' common-mode runs stopped at their first step: loop1 at tt
+   and ff_hot, loop2 at ff_hot ('trouble with node vdd' and 'vtie#branch'
+   at 1e-17 s to 1e-12 s). The common-mode run starts from the operating
+   point with its holds through 1 kH inductors, which ill-condition the
+   matrix at picosecond steps (section 4.10, item 7). With the inductors
+   at 100 H for that run loop1 still stopped at ff_hot and the overshoot
+   read 6 % to 9 % against 0.3 % to 0.5 %, and at 10 H 130 % to 270 %, so
+   the bench's common-mode figure depends on its holds (a measurement
+   question left to the margins issue, design review R32). The branch is
+   now inside the clock generator, fed from VBP, and the bias cell and the
+   block benches are again as landed (commit 6762daf), whose loop benches
+   ran at all four corners in the CI run of be07cc1. The same CI run of
+   b090fac ran its dc bench at the four corners and five samples and its
+   startup bench at the four corners with no stop (about 1,500 cycles):
+   dc errors of 0.026, 0.020, 0.025 and 0.383 % at tt, ss_cold, ss_hot and
+   ff_hot and 0.014 % to 0.022 % over the samples, startup in 13, 11, 14
+   and 14 cycles.
+
 The clock generator has 76 PSP devices, against the plan's budget of
 about 60, and 13 to 18 gate edges in series on a CLK edge, counting each
 ramp and each squarer stage, against about a dozen. The ``clockgen``
@@ -920,6 +941,40 @@ This is the third recorded attempt of this issue on the cycle cost that
 runs, and the miss stays in ``signoff/pending`` as ``probe_cpu``. With
 ideal clock phases the landed circuit took 3.8 s a cycle (tool notes),
 so the clock generator alone cannot bring the cycle under 3.5 s.
+
+4.14 Accuracy of the segmented edges, and the stop-rate set
+--------------------------------------------------------------------------
+
+``make accuracy`` (2026-12-24, on the clock generator of section 4.13,
+attempt 5, with its bias branch still in the bias cell, commit b090fac)
+compares the harness as committed, the CLK and RST_N edges in ten
+segments included, with the same decks at a relative tolerance of 1e-4
+over 40 cycles: the codes are identical at tt and at ss_cold, and x1 lies
+within 0.063 mV and 0.017 mV of the tight run, against the 1 mV of the
+check. Its CPU figures (30 s to 70 s a cycle) were read with the machine
+loaded about twice over by other runs at a lower priority and say nothing
+of the cost; ``make probe`` gives the cost (section 4.13).
+
+The stop-rate set of the issue is the dc bench at tt and at ff, each at
+1.32 V and -40 C, with its nominal run, five mismatch samples and five
+more seeds, beside the CI run of the final commit:
+
+    signoff sim signoff/modulator.toml dc --corner tt,ff_hot --at vdd=1.32 --at temp=-40
+    signoff sim signoff/modulator.toml dc --corner tt,ff_hot --at vdd=1.32 --at temp=-40 --samples 5 --seed 1
+
+It was started on commit b090fac at the lowest priority beside that
+commit's CI run, and no run of it finished: three runs of the second
+command (run from the decks that ``signoff sim`` wrote, with the seed
+changed) were ended by the runner's 50-minute limit for lack of CPU, the
+others were stopped by hand after about an hour to give the CI run the
+cores, and the commit's bias branch was then moved (section 4.13, item 6). The set is therefore not run on the
+final circuit, and stands in ``signoff/pending`` as ``stop_rate_set``.
+What was run on the final kinds of circuit without a stop: the 22 runs of
+section 4.12 at 1.32 V and -40 C on the landed clock generator with the
+segmented edges (about 810 cycles), about 300 cycles on the committed
+delay stage (section 4.13, attempt 5), and the dc and startup runs of
+the CI run of b090fac (about 1,500 cycles); these show another path each
+and prove nothing by themselves.
 
 5 Quantizer
 ==========================================================================
