@@ -327,7 +327,7 @@ not built yet where it comes with the later work on margins and layout.
        two of its runs this way, in about 3,700 whole-modulator cycles. A
        stopped run has no figures.
      - serious
-     - Fixed in the bench, confirmed by the set. Traced (design notes,
+     - Fixed in the bench; the set is not run in full. Traced (design notes,
        section 4.12): the NaN ends a Newton divergence in the 0.4 ns to
        0.5 ns time step that crosses the threshold of the clock input
        inverter in the middle of the bench's 1 ns CLK ramp. A chain of
@@ -340,11 +340,13 @@ not built yet where it comes with the later work on margins and layout.
        across an edge exceeds about 50 ps: 0 stops in 22 runs of 30 us at
        tt and ff, 1.32 V and -40 C, against 4 of 6 at tt before, for
        3.3 % more CPU. The clock generator's delay stages end in 1 ns
-       edges for the same reason (section 4.13).
-     - In progress: the stop-rate set, which is the dc bench at tt and at
-       ff, each at 1.32 V and -40 C, nominal, five mismatch samples and
-       five more seeds, and the CI run of the final commit (design notes,
-       section 4.12).
+       edges for the same reason (section 4.13). The stop-rate set on the
+       final circuit did not finish in the session that built it and
+       stands in ``signoff/pending`` as ``stop_rate_set`` (section 4.14).
+     - The stop-rate set, which is the dc bench at tt and at ff, each at
+       1.32 V and -40 C, nominal, five mismatch samples and five more
+       seeds (open, ``stop_rate_set``), and the CI run of the final commit
+       (design notes, sections 4.12 and 4.14).
    * - R27
      - A cycle costs about 7.6 s of CPU at ss_cold alone, two thirds of
        it in the clock generator's delay chains (33 gate edges in series
@@ -465,11 +467,14 @@ not built yet where it comes with the later work on margins and layout.
        1 fF inner nodes of the adder's bootstraps run to 10 V, 89 V and
        525 V before the solution reaches NaN.
      - serious
-     - In progress. The cause of R26, removed there and judged by stop
-       counts at tt and ff at 1.32 V and -40 C, with those cases kept as
-       project rows or listed.
-     - In progress: the stop-rate set of R26 (design notes, section
-       4.12).
+     - Fixed in the bench (R26): with the CLK edges in ten segments, 0
+       stops in 22 runs of 30 us at tt and ff, 1.32 V and -40 C, on the
+       landed circuit, where 4 of 6 runs at tt stopped within the same
+       30 us. The cases are listed, with their commands, in the design
+       notes, section 4.14; the set on the final circuit is not run in
+       full.
+     - The stop-rate set of R26 (open, ``stop_rate_set``; design notes,
+       sections 4.12 and 4.14).
    * - R35
      - The datasheet and the design notes quote 55 dB to 58 dB for a
        plain folded cascode that no committed deck makes. ota1's 1/f
