@@ -66,8 +66,12 @@ comparator offsets at 3 sigma (D/32 sigma referred to y) the behavioural
 integrator peaks are 38.7 % and 37.4 % of D.
 
 The clock generator makes two non-overlapping phases from CLK, delayed
-copies for bottom-plate sampling, a DAC phase that starts after the
-comparators and the DWA have settled, and the comparator clock. In p1 the
+copies for bottom-plate sampling, a DAC phase that rises with p2 (the
+first integrator's gate ramps hold its reference switches off until the
+comparators and the DWA have settled) and falls after it, and the
+comparator clock, which rises with the p1d fall. Each delay is a MIM ramp
+discharged by a copy of the clock's own 2.5 uA bias branch, squared by
+three weak stages, so the delays follow IBIAS. In p1 the
 first integrator samples the input on its four DAC units through
 bootstrapped NMOS switches, the second integrator samples x1, and the adder
 plates follow u, x1 and x2. At the p1 fall the four comparators decide. In
@@ -97,7 +101,8 @@ ladder       rppd string of 29 unit lengths (13, 3 units, 13) with four
              decoupled taps at VCM +- aD/8 and +- 3aD/8
 comparator   double-tail latch with a signal pair and a threshold pair,
              output latch; the four share one set of clock buffers
-clockgen     non-overlap latch, delay stages, drivers, reset buffers
+clockgen     non-overlap interlock, three bias-referenced delay stages with
+             their own bias branch from VBP, drivers, reset buffers
 bias         mirrors from IBIAS to the tails, sources and cascodes
 flash        parent: ladder, four comparators and their clock buffers
 modulator    parent: all blocks and the DWA
