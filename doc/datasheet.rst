@@ -186,9 +186,9 @@ section 3.2).
 
 ``make datasheet`` writes the figures of a finished sign-off run to
 ``doc/results.rst``. The committed copy comes from the CI run of commit
-ce4655c on 2026-12-24, with integrator1 extracted and the other blocks on
-their schematics, and the README gives the same figures with the limits.
-That run ended with six ngspice runs stopped (design notes, section 4.9).
+01be9fa on 2026-12-25, with integrator1 extracted where a bench
+instantiates it and the other blocks on their schematics, and the README
+gives the same figures with the limits. No ngspice run stopped in it.
 ``doc/spectrum.png`` (``make spectrum``) shows the output spectrum of the
 typical-corner ``make sim`` run on commit 511186b, before the changes of
 the corners and layout work, and ``doc/waves.png`` (``make sim``) the
