@@ -53,6 +53,8 @@ numeric := 0 1 2 3 4 5 6 7 8 9 . e E + -
 leftover = $(if $(2),$(call leftover,$(subst $(firstword $(2)),,$(1)),$(wordlist 2,99,$(2))),$(1))
 number   = $(if $(filter 1,$(words $(1))),$(if $(call leftover,$(1),$(numeric)),,$(shell awk -v x='$(1)' 'BEGIN { if (x ~ /^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$$/) print "yes" }')))
 within   = $(shell awk -v x='$(1)' 'BEGIN { if (x + 0 >= $(2) && x + 0 <= $(3)) print "yes" }')
+# check_arg NAME,MIN,MAX,UNIT,WORDS: a number within the specification's range
+check_arg = $(if $(call number,$($(1))),$(if $(or $(filter 1,$(ALLOW_OUTSIDE)),$(call within,$($(1)),$(2),$(3))),,$(error $(1)=$($(1)) is outside the specified $(2) to $(3) $(4): add ALLOW_OUTSIDE=1 to simulate it anyway)),$(error $(1)=$($(1)) is not a number of $(5)))
 
 ifneq ($(filter sim,$(MAKECMDGOALS)),)
   corners := $(shell awk '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' signoff/modulator.limits.toml)
@@ -62,26 +64,8 @@ ifneq ($(filter sim,$(MAKECMDGOALS)),)
   ifneq ($(filter $(SIM_CORNER),$(corners)),$(or $(SIM_CORNER),-))
     $(error CORNER=$(CORNER) is not a corner: give tt, ss, ff or one of $(corners))
   endif
-  ifneq ($(VDD),)
-    ifeq ($(call number,$(VDD)),)
-      $(error VDD=$(VDD) is not a number of volts)
-    endif
-    ifneq ($(ALLOW_OUTSIDE),1)
-      ifeq ($(call within,$(VDD),$(VDD_MIN),$(VDD_MAX)),)
-        $(error VDD=$(VDD) is outside the specified $(VDD_MIN) to $(VDD_MAX) V: add ALLOW_OUTSIDE=1 to simulate it anyway)
-      endif
-    endif
-  endif
-  ifneq ($(TEMP),)
-    ifeq ($(call number,$(TEMP)),)
-      $(error TEMP=$(TEMP) is not a number of degrees C)
-    endif
-    ifneq ($(ALLOW_OUTSIDE),1)
-      ifeq ($(call within,$(TEMP),$(TEMP_MIN),$(TEMP_MAX)),)
-        $(error TEMP=$(TEMP) is outside the specified $(TEMP_MIN) to $(TEMP_MAX) C: add ALLOW_OUTSIDE=1 to simulate it anyway)
-      endif
-    endif
-  endif
+  $(if $(VDD),$(call check_arg,VDD,$(VDD_MIN),$(VDD_MAX),V,volts))
+  $(if $(TEMP),$(call check_arg,TEMP,$(TEMP_MIN),$(TEMP_MAX),C,degrees C))
 endif
 
 # inputs of spectrum and datasheet, unless the same make call makes them
